@@ -1,0 +1,37 @@
+CONFIG := signoff/rcs_sram16x16.toml
+PYTHON ?= python3
+GENERATED := cells/row_decoder.spice macro/rcs_column.spice macro/rcs_sram16x16.spice \
+	benches/function.sp benches/patterns.sp benches/supply.sp benches/write_2ns.sp \
+	benches/read_disturb.sp benches/read_access.sp benches/edges.sp
+
+.PHONY: all netlists test sim check clean
+
+all: netlists
+
+netlists:
+	$(PYTHON) scripts/gen_row_decoder.py
+	$(PYTHON) scripts/gen_macro.py
+	$(PYTHON) scripts/gen_benches.py
+
+test: netlists
+	$(PYTHON) -m unittest discover -s tests -v
+
+sim: netlists
+	signoff sim $(CONFIG) function --corner tt --samples 0
+	grep -E "^cycle|^errors" build/signoff/rcs_sram16x16.sim.function/spec/function/tt/run.log
+
+check:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory netlists && \
+	git diff --exit-code -- $(GENERATED) && \
+	$(MAKE) --no-print-directory test && \
+	echo "pending rows (signoff/pending):" && cat signoff/pending && \
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "make check wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean:
+	rm -rf build

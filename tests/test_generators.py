@@ -1,0 +1,83 @@
+import re
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_benches  # noqa: E402
+import gen_macro  # noqa: E402
+
+
+class WordValues(unittest.TestCase):
+    def test_each_word_encodes_its_address(self):
+        values = [gen_benches.value_of(word) for word in range(16)]
+        self.assertEqual(len(set(values)), 16)
+        for word, value in enumerate(values):
+            self.assertEqual(value >> 12, word)
+            self.assertEqual(value & 0xF, 15 - word)
+
+    def test_checkerboard_and_inverse(self):
+        self.assertEqual(gen_benches.checkerboard(0, False), 0x5555)
+        self.assertEqual(gen_benches.checkerboard(1, False), 0xAAAA)
+        self.assertEqual(gen_benches.checkerboard(1, True), 0x5555)
+
+
+class Waveforms(unittest.TestCase):
+    def test_edge_follows_the_cycle_start(self):
+        text = gen_benches.waveform([0, 1, 1, 0])
+        times = [float(match) for match in re.findall(r"([\d.]+)n", text)]
+        self.assertEqual(times, [0.0, 23.0, 23.1, 63.0, 63.1])
+
+    def test_rising_then_falling_levels(self):
+        text = gen_benches.waveform([0, 1, 0])
+        levels = re.findall(r"n (\{vdd\}|0)", text)
+        self.assertEqual(levels, ["0", "0", "{vdd}", "{vdd}", "0"])
+
+    def test_empty_stream_fails(self):
+        with self.assertRaises(IndexError):
+            gen_benches.waveform([])
+
+
+class Streams(unittest.TestCase):
+    def test_function_readback_keeps_write_enable_low(self):
+        deck = gen_benches.function_bench()
+        self.assertIn("read back 15, write address on word 15", deck)
+        we = re.search(r"^Vwe we_in 0 PWL\((.*)\)$", deck, re.M).group(1)
+        points = re.findall(r"([\d.]+)n (\{vdd\}|0)", we)
+        last_time, last_level = points[-1]
+        self.assertEqual(last_level, "0")
+        self.assertEqual(float(last_time), 18 * gen_benches.PERIOD + 3.1)
+
+    def test_patterns_read_every_word_after_the_array_is_written(self):
+        deck = gen_benches.patterns_bench()
+        for word in range(16):
+            self.assertIn(f"inverse word {word}", deck)
+            self.assertIn(f"checkerboard word {word}", deck)
+        self.assertEqual(deck.count("wrong bits"), 32)
+
+    def test_supply_measures_eight_cycles(self):
+        deck = gen_benches.supply_bench()
+        self.assertIn("from=80.0n to=240.0n", deck)
+        self.assertIn("/ 160.0e-9", deck)
+
+
+class Netlists(unittest.TestCase):
+    def test_column_has_sixteen_cells_and_no_multiplier(self):
+        column = gen_macro.column()
+        self.assertEqual(len(re.findall(r"^Xcell\d+ ", column, re.M)), 16)
+        self.assertNotRegex(column, r"\bm=")
+
+    def test_macro_has_sixteen_columns_and_latches(self):
+        macro = gen_macro.macro()
+        self.assertEqual(len(re.findall(r"^Xcolumn\d+ ", macro, re.M)), 16)
+        self.assertEqual(len(re.findall(r"^Xlatch\d+ ", macro, re.M)), 16)
+
+    def test_committed_netlists_are_current(self):
+        self.assertEqual((ROOT / "macro" / "rcs_column.spice").read_text(), gen_macro.column())
+        self.assertEqual((ROOT / "macro" / "rcs_sram16x16.spice").read_text(), gen_macro.macro())
+
+
+if __name__ == "__main__":
+    unittest.main()
