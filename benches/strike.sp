@@ -59,7 +59,7 @@ foreach charge 50 100
     alterparam q_fc = $charge
     alterparam case = $k
     reset
-    tran 1p 2u 0 2n
+    tran 1n 100u 0 5u
     let half = v(vdd)[0]/2
     let st_a = v(xzero.st)
     let stb_a = v(xzero.stb)
@@ -74,14 +74,13 @@ foreach charge 50 100
       let want = 1
     end
     meas tran st_21 find st_a at=21n
-    meas tran stb_21 find stb_a at=21n
-    meas tran st_end find st_a at=1.999u
-    meas tran stb_end find stb_a at=1.999u
-    meas tran n1_end find n1_a at=1.999u
-    meas tran n2_end find n2_a at=1.999u
+    meas tran st_end find st_a at=99.99u
+    meas tran stb_end find stb_a at=99.99u
+    meas tran n1_end find n1_a at=99.99u
+    meas tran n2_end find n2_a at=99.99u
     let bit_21 = st_21 gt half
     let bit_end = st_end gt half
-    let flip = (bit_21 ne want) or (bit_end ne want) or ((stb_21 gt half) eq bit_21) or ((stb_end gt half) eq bit_end)
+    let flip = (bit_21 ne want) or (bit_end ne want)
     let wrong = ((st_end gt half) ne want) + ((n1_end gt half) ne want) + ((stb_end gt half) eq want) + ((n2_end gt half) eq want)
     let flips = flips + flip
     let stuck = stuck + wrong

@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry records a design failure met while building the macro, its cause and its fix. Figures
+come from schematic simulations (ngspice, sky130 combined models), named by bench and corner.
+
+Bitcell wiring
+--------------
+
+Six latch devices on four nodes leave two nodes with one device each. Four wirings were simulated
+with a 50 fC strike on each storage node in each state, first in a scratch deck with ideal parked
+bitlines judged 20 ns after the strike, then in ``benches/strike.sp``.
+
+1. Floating nodes gating only holders (ST pull-up from STB, pull-down from N2; STB pull-up from
+   N1, pull-down from ST; N1 and N2 fed from the rails). Two flips at tt. A strike on ST while a
+   zero is held turns on the only device of N2, which clears N2. N2 gates the pull-down of ST, so
+   ST stays high. The same pair (N1 and STB) flips the cell on a strike on N2 while a one is held.
+2. A hybrid of 1 and 3 (ST as in 3, STB as in 1). Two flips at tt, from the same ST and N2 pair.
+3. The four-node ring with two devices removed (ST pull-up from N2, pull-down from STB; STB
+   pull-up from ST, pull-down from N1), N1 and N2 fed from the rails. No flip at tt, but a flip at
+   ff_hot and fs_hot on strikes on ST and STB while a one is held, and N1 floated at 0.53 V at tt
+   (its access device leaked less than its pull-up), which turned on the STB pull-down and drew
+   47 nA holding zero.
+4. Wiring 3 with N1 fed from ST and N2 fed from STB. A strike on N1 drives it to 3.4 V, and its
+   own device then conducts into ST and flips the cell at tt.
+
+The cell as built is wiring 3 with N2 fed from STB, an lvt access device on N1 and the sizes found
+by a search over lengths and widths at all five corners. With N2 fed from STB, a strike on ST
+while a zero is held turns on a device between two high nodes, so N2 keeps its level. The lvt
+access device brings the floating N1 to 3 mV at ff_hot and 0.14 V at tt.
+
+Open failures of the cell, from ``benches/strike.sp`` and ``benches/hold.sp`` at each corner:
+
+* ss_cold, zero held, 50 fC on N1: N1 stays high, because nothing restores it at -40 C. It turns
+  on XN2 against XP2, STB falls, and ST then drifts high by leakage. The bit is lost
+  (strike.flips_50fc = 1). The pull-ups and pull-downs of ST and STB must win opposite fights in
+  the two states, so no single ratio of XP2 to XN2 holds both this case and a strike on ST while
+  a one is held at fs_hot.
+* tt, ff_hot and fs_hot, zero held, 50 fC on N1: the bit survives but N1 stays high and STB rests
+  between the rails, which is two wrong nodes from one strike.
+* The floating N1 is not held at its rail at the DC operating point at tt (136 mV), fs_hot
+  (286 mV) and ss_cold (782 mV, with N2 at 0.88 V). At -40 C the devices' leakage is below the
+  simulator's junction conductance, so the level is set by gmin, but a floating node held through
+  a ratio of leakages does not reach its rail at low temperature. The hold_dc row stays open.
+
+Benches
+-------
+
+* The strike bench was first run to 2 us with the time step bounded by the print step, and ran for
+  minutes per case. A floating node needs tens of microseconds to move at 125 C, so the run was
+  extended to 100 us with a maximum step of 5 us, which takes seconds.
+* The first flip criterion counted ST and STB on the same side as a flip. A flip is ST and STB
+  exchanged or a read of the other value, and the read port is gated by ST, so the criterion is
+  now ST on the wrong side, 21 ns or 100 us after the strike. Nodes left wrong are counted in
+  stuck_nodes.
+* The whole-macro benches ran with a 20 ps print step, which ngspice also takes as the largest time
+  step, so the function bench had not finished after 17 minutes. The step is now 0.2 ns, and the
+  transitions are still resolved by the truncation-error control.
+
+Periphery
+---------
+
+* The first skewed stage of the sense (pfet 2 um, nfet 0.42/0.15) tripped at 0.51 VDD at tt. A
+  3 um pfet and a 0.5 um long nfet give 0.55 VDD at tt and 0.67 VDD at the fast-n hot corners. At
+  ss_cold the trip stays near VDD minus the p threshold (0.48 VDD), and the read of one still
+  takes 0.62 ns there.
+* A single falling ramp put the measured trip point 45 to 60 mV low at ss_cold, because the stage
+  is slow near its trip. The bench ramps down and back up and averages the two crossings.
+* The margin window of the read of zero first covered whole cycles and caught a 30 mV dip when
+  PCHB falls. It now covers only the access phases.
+
+Row decoder
+-----------
+
+* WLB rose 154 ps after WL fell at ss_cold. Its path has one more stage, and the first inverter's
+  0.5 um nfet was weak. A 1.0/2.0 um first inverter and a 6 um WLB pfet bring the skew to 56 ps.
+* Equal 2 um stack devices put 3.5 um of gate on EN in every row, and EN rose in 0.6 ns at
+  ss_cold. The EN device was narrowed and the address devices widened, so EN rises in 0.48 ns.
+
+Control
+-------
+
+* sky130_fd_sc_hd__dlygate4sd3_1 stops ngspice at the ss corner on a BSIM4 parameter check of its
+  0.42/0.5 hvt pfet. Every delay uses clkdlybuf4s50_1.
+* A plain 16-cell write-window chain took 9.7 ns at ss_cold to rise again after CLK rise, so the
+  park tap came late and WEN rose after EN_W. An or2 puts CLK back in at the start of each segment,
+  and every tap is high within 2.1 ns of CLK rise.
+* PCHB shared a nand with the latch gate and rose in 0.45 ns at ss_cold. It has its own nand2_2 and
+  buf_8 (0.24 ns).
+* EN_R came 0.46 ns after CLK fall at ss_cold. Larger gates bring it to 0.32 ns.

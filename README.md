@@ -1,0 +1,62 @@
+# rcs_sram16x16
+
+A 16-word by 16-bit two-port SRAM macro for SKY130 (sky130A, 1.8 V devices), drawn at transistor
+level, whose bitcell is the reduced-charge-sharing cell in its improved-leakage form. It has one
+write port with differential write bitlines and one read port with a single-ended read bitline,
+and one clock. It is built for an automotive body-control chip that holds calibration tables,
+mostly zeros, through long idle periods at up to 125 C, supply 1.62 to 1.98 V, -40 to 125 C. The
+macro has no trim.
+
+```
+  RA RE WA WE D ---> input latches ---------------------------------+
+  CLK ---> CLKD delay ---> gating: EN_R EN_W WEN PCHB OLG            |
+                                                                    v
+   +---------------+  WWL[15:0]                    +---------------+  RWL[15:0]
+   | row_decoder   |  WWLB[15:0]                   | row_decoder   |
+   | write, EN_W   |-------------+                 | read, EN_R    |------+
+   +---------------+             v                 +---------------+      v
+   +----------------------------------------------------------------------------+
+   | 16 x rcs_column, each of 16 x rcs_bitcell, with WBL WBLB and RBL           |
+   +-----^-------------------------------------------+--------------^-----------+
+         |                                           |              |
+   write_driver x16 (D, WEN)                  read_sense x16   rbl_precharge x16 (PCHB)
+                                                     | SO
+                                          output latch x16 (OLG) ---> Q[15:0]
+```
+
+## Results
+
+Every figure below is from a schematic simulation (no block is drawn yet) with the estimated wire
+loads, made by `signoff sim signoff/rcs_sram16x16.toml BENCH --corner CORNER` on the committed
+sources. None comes from an extracted layout or from the model, which do not exist yet. The rows
+that are not met stand in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make sim` | whole macro at tt: each word written with its own value in two-port traffic, then read back; prints each read and the error count |
+| `make check` | the test command: regenerates the typed-out netlists and decks and checks them against the committed ones, runs the project's tests, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own wall time |
+
+`.ci/run` calls `make check`.
+
+## Tools
+
+The project needs the sign-off command `signoff`, ngspice, the SKY130 PDK under `$PDK_ROOT`
+(sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. `signoff` is the project's
+sign-off: it runs the benches at the corners of the specification and holds each figure to its
+row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands in `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | the five leaf blocks, one subcircuit each (`row_decoder.spice` is typed out by `scripts/gen_row_decoder.py`) |
+| `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`) |
+| `benches/` | ngspice decks; function, patterns, supply, read_access, write_2ns, read_disturb and edges are typed out by `scripts/gen_benches.py` |
+| `signoff/` | the configuration, the locked limits it includes, and the pending list |
+| `doc/` | reference manual: bitcell, design notes, review table |
+| `tests/` | tests of the generators |
