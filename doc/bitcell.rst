@@ -19,19 +19,19 @@ Devices
      - Drain, gate, source
      - Role
    * - XA1
-     - nfet_01v8, 0.6/0.15
+     - nfet_01v8_lvt, 1.0/0.15
      - ST, WWL, WBL
-     - write access of ST
+     - write access of ST, passes a one high enough to turn off XP2
    * - XA2
      - nfet_01v8_lvt, 0.42/0.15
      - N1, WWL, WBL
      - write access of N1, holds N1 low by leakage
    * - XA3
-     - pfet_01v8, 0.84/0.15
+     - pfet_01v8, 1.5/0.15
      - STB, WWLB, WBLB
      - write access of STB
    * - XA4
-     - pfet_01v8, 0.42/0.15
+     - pfet_01v8, 0.42/0.25
      - N2, WWLB, WBLB
      - write access of N2, holds N2 high by leakage
    * - XP1
@@ -47,7 +47,7 @@ Devices
      - STB, ST, VDD
      - pull-up of STB
    * - XN2
-     - nfet_01v8, 0.42/0.5
+     - nfet_01v8, 0.42/1.0
      - STB, N1, VSS
      - pull-down of STB
    * - XP3
@@ -55,7 +55,7 @@ Devices
      - N1, STB, VDD
      - only latch device of N1
    * - XN3
-     - nfet_01v8, 0.42/4
+     - nfet_01v8_lvt, 0.42/0.5
      - N2, ST, STB
      - only latch device of N2
    * - XR1, XR2
@@ -67,7 +67,10 @@ SKY130 has no high-threshold nfet, so the latch uses nfet_01v8 and pfet_01v8 wit
 0.25 um or more (0.5 um on the p devices that are off while a zero is held), which keep the cell
 below 10 nA at ff_hot. The read port uses nfet_01v8_lvt for speed. Its length stays at 0.15 um
 because the two series devices are both off while a zero is held, and the stack leaks about 0.1 nA
-at ff_hot.
+at ff_hot. Three more devices are lvt for reasons other than speed. XA2 must leak more than XP3 to
+hold the floating N1 low. XA1 and XN3 carry no leakage while a zero is held (XN3 joins two nodes at
+the same level, XA1 joins ST to WBL, both low), and their lower threshold lets a 2 ns pulse write a
+one at ss_cold, where a standard device leaves ST near 0.63 V.
 
 States
 ------
@@ -117,9 +120,8 @@ In the state holding zero, a strike on ST turns on XN3, which joins N2 to STB. B
 N2 keeps its level. This replaces a pull-down to VSS, which let a strike on ST clear N2 and then
 hold ST high through the loss of XN1's gate. A strike on STB turns on XP3 for its duration. XP3 is
 long, so N1 rises only partly. A strike on N1 leaves it high with nothing to restore it at low
-temperature. N1 then turns on XN2 against XP2. XP2 is the wider device, so STB stays above half of
-VDD at every corner except ss_cold, where the p device is too weak and the bit is lost (see the
-design notes).
+temperature. N1 then turns on XN2 against XP2. XN2 is long, so STB stays above half of VDD at every
+corner and the bit survives, but N1 stays wrong (stuck_nodes in the strike bench).
 
 The read port is gated by ST. ST has a holder in both states, so no single strike leaves it wrong
 at the corners where the cell holds.

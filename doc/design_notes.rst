@@ -53,6 +53,14 @@ Benches
   exchanged or a read of the other value, and the read port is gated by ST, so the criterion is
   now ST on the wrong side, 21 ns or 100 us after the strike. Nodes left wrong are counted in
   stuck_nodes.
+* The read_disturb figure first took the change of each node from its level at the start of the
+  read cycle. A cell written 4 ns earlier still carried the charge injected by its wordline edge
+  (N2 at 2.05 V at ff_hot), and its relaxation towards VDD read as a 111 mV disturbance. The figure
+  is now the largest distance of a node from its stored rail towards the other rail during the
+  read cycle.
+* A whole-macro run holds about 3.5 GB in ngspice, because every kit device instance carries its
+  own model card. Six at once exhausted the 24 GB of the machine and were killed, so make check
+  runs signoff with at most five jobs.
 * The whole-macro benches ran with a 20 ps print step, which ngspice also takes as the largest time
   step, so the function bench had not finished after 17 minutes. The step is now 0.2 ns, and the
   transitions are still resolved by the truncation-error control.

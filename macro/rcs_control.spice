@@ -16,7 +16,7 @@ Xdelay5 delay4 VSS VSS VDD VDD clkd sky130_fd_sc_hd__clkdlybuf4s50_1
 * write window end, falling edge
 * each segment restarts from CLK through an or2, so the taps are high again
 * within one segment of clock rise and never race the next clock fall
-Xrestart1 CLK clkd VSS VSS VDD VDD restart1 sky130_fd_sc_hd__or2_1
+Xrestart1 CLK clkd wel VSS VSS VDD VDD restart1 sky130_fd_sc_hd__or3b_1
 Xdelay6 restart1 VSS VSS VDD VDD delay6 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xdelay7 delay6 VSS VSS VDD VDD delay7 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xdelay8 delay7 VSS VSS VDD VDD delay8 sky130_fd_sc_hd__clkdlybuf4s50_1

@@ -31,7 +31,29 @@ loads, made by `signoff sim signoff/rcs_sram16x16.toml BENCH --corner CORNER` on
 sources. None comes from an extracted layout or from the model, which do not exist yet. The rows
 that are not met stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| read_access (ns) | at most 5 | 2.11 | 2.73 | 1.87 | 2.31 | 1.99 |
+| write_2ns (cells left unwritten, 30 mismatch samples) | 0 | 0 | 0 | 0 | 0 | 0 |
+| strike_50fc (flips) | 0 | 0 | 0 | 0 | 0 | 0 |
+| strike_100fc (flips, stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
+| read_disturb (mV, 30 mismatch samples) | at most 100 | not run | not run | 8.5 | not run | 6.5 |
+| leak_hold0 (nA) | at most 10 at ff_hot | 0.004 | | 0.18 | | |
+| leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.015 | | | | |
+| supply_current (uA) | at most 250 at tt | 238 | | | | |
+| function_tt (bits wrong) | 0 | 0 | | | | |
+| hold_dc (mV, project row) | at most 100 | 136 | 782 | 3.7 | 5.8 | 286 |
+| hold_traffic (mV, project row) | at most 100 | | | 69 | 50 | |
+| edges_write, edges_read (ns, project rows) | at least 0 | 0.89, 1.77 | 1.54, 3.03 | 0.68, 1.34 | | |
+
+The figures come from `signoff sim` and `signoff run` runs made while the cell was last changed.
+Strike, write_2ns at ss_cold and read_disturb at ff_hot and fs_hot were run on the final cell. The
+other figures were run with XA4 at 0.15 um instead of 0.25 um, and supply also before the write
+driver was resized. "not run" marks a corner that was not simulated with the final definition of
+the figure. The log of `make check` holds every figure of the committed sources. The row patterns (checkerboard and inverse at every corner) is
+judged by the CI run, which prints it. The rows model_agreement, bist_bench, bist_reset,
+flow_route, flow_setup and flow_hold have no bench yet, because the model and the self-test
+controller are not built, and stand in `signoff/pending` with every other open row.
 
 ## Commands
 
