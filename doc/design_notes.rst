@@ -39,7 +39,7 @@ Open failures of the cell, from ``benches/strike.sp`` and ``benches/hold.sp`` at
 * tt, ff_hot and fs_hot, zero held, 50 fC on N1: the bit survives but N1 stays high and STB rests
   between the rails, which is two wrong nodes from one strike.
 * The floating N1 is not held at its rail at the DC operating point at tt (136 mV), fs_hot
-  (286 mV) and ss_cold (782 mV, with N2 at 0.88 V). At -40 C the devices' leakage is below the
+  (287 mV) and ss_cold (807 mV) in the hold bench of the CI run of revision c651bd3. At -40 C the devices' leakage is below the
   simulator's junction conductance, so the level is set by gmin, but a floating node held through
   a ratio of leakages does not reach its rail at low temperature. The hold_dc row stays open.
 

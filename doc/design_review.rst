@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed twice by reading, before any simulation. The table lists each case that
 held, its severity, what was done, and the bench that covers it with its last figure. Figures are
-from schematic simulations with the estimated wire loads, run by ``signoff sim`` on the sources
-of this revision; corners are named as in the specification's corner table.
+from schematic simulations with the estimated wire loads, made by one ``make check`` run on a
+clean clone of the sources at revision c651bd3, whose circuits and benches this revision keeps;
+corners are named as in the specification's corner table.
 
 First review
 ------------
@@ -32,7 +33,7 @@ First review
      - Write bitlines or inputs move while the write wordline is still falling.
      - high
      - CLKD delays precharge, latch reopening and parking past the wordline turn-off. The write window is self-timed and WEN falls after it.
-     - edges: write_margin_ns 0.89 and read_margin_ns 1.77 at tt (rows edges_write and edges_read at ss_cold and ff_hot).
+     - edges: write_margin_ns 0.67 (ff_hot) and 1.54 (ss_cold), read_margin_ns 1.32 (ff_hot) and 3.03 (ss_cold), rows edges_write and edges_read.
    * - R4
      - The output latch opens on every CLK low, so Q falls in a write-only cycle and a read of 0 is timed at the latch opening.
      - high
@@ -42,12 +43,12 @@ First review
      - A parked bitline pulls a node that floats while a one is held towards the wrong value at hot corners.
      - high
      - The single-driven nodes float only while a zero is held, where the parked lines match their levels. Hold is judged at a DC operating point.
-     - hold: dc_dev_mv 3.4 (ff_hot), 5.6 (sf_hot), 136 (tt), 286 (fs_hot) and 782 (ss_cold). The row hold_dc is open.
+     - hold: dc_dev_mv 3.4 (ff_hot), 27.6 (sf_hot), 136 (tt), 287 (fs_hot) and 807 (ss_cold). The row hold_dc is open.
    * - R6
      - Floating nodes drift while the column takes writes of the other value.
      - high
      - The write drivers drive data only while WEN is high, and park otherwise.
-     - hold: traffic_dev_mv 70 (ff_hot) and 51 (sf_hot) after 100 writes of the other value.
+     - hold: traffic_dev_mv 46 (ff_hot) and 50 (sf_hot) after 100 writes of the other value.
    * - R7
      - A strike on the node that gates a lone device leaves two nodes wrong, and gmin restores them in simulation.
      - high
@@ -62,7 +63,7 @@ First review
      - The whole-macro benches do not fit the CI time.
      - medium
      - Two-port streams, a separate supply bench, KLU and a 0.2 ns print step on the whole-macro benches.
-     - function at tt took 821 s on one core. The wall time of the whole run is printed by make check.
+     - function at tt took 821 s on one core in a development run. The whole make check took 2234 s on eight cores.
 
 Second review
 -------------
@@ -80,7 +81,7 @@ Second review
      - An access device of the same type as the lone latch device cannot hold a floating node at its rail, nor write it.
      - high
      - N1, which floats low, has an lvt n access device to WBL. N2, which floats high, has a p access device to WBLB and its lone device is fed from STB.
-     - hold: N1 at 3 mV (ff_hot) and 2 mV (sf_hot) at the DC operating point. write_2ns at ss_cold: fails 0 in 30 of 30 mismatch samples.
+     - hold: N1 at 3.4 mV (ff_hot) and 27.6 mV (sf_hot) from VSS at the DC operating point. write_2ns at ss_cold: fails 0 in 30 of 30 mismatch samples.
    * - 2
      - The strike was judged at 20 ns, but a flip driven by leakage takes microseconds.
      - high
@@ -100,9 +101,9 @@ Second review
      - The patterns bench never reads the array back after it is fully written.
      - high
      - All 16 words are written, then each word is read while the inverse is written to the word before it, then all 16 words are read (49 cycles).
-     - patterns at every corner, in the CI run.
+     - patterns: errors 0 at all five corners.
    * - 6
      - The supply bench names no data, and zeros leave the bitlines still.
      - medium
      - Writes and reads in the measured cycles use all-ones data, so every RBL, WBL and WBLB swings.
-     - supply: 238 uA at tt (the write driver and the write window were then reduced, see the design notes).
+     - supply: 239.3 uA at tt.

@@ -27,33 +27,34 @@ macro has no trim.
 ## Results
 
 Every figure below is from a schematic simulation (no block is drawn yet) with the estimated wire
-loads, made by `signoff sim signoff/rcs_sram16x16.toml BENCH --corner CORNER` on the committed
-sources. None comes from an extracted layout or from the model, which do not exist yet. The rows
-that are not met stand in `signoff/pending`.
+loads, made by one `make check` run on a clean clone of the sources at revision c651bd3 (the
+circuits and benches of this revision are the same), in which `signoff run` ran each bench at the
+corners of its row. None comes from an extracted layout or from the model, which do not exist yet.
+An empty cell is a corner that the row does not run. The rows that are not met stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
 | read_access (ns) | at most 5 | 2.11 | 2.73 | 1.87 | 2.31 | 1.99 |
-| write_2ns (cells left unwritten, 30 mismatch samples) | 0 | 0 | 0 | 0 | 0 | 0 |
+| write_2ns (cells left unwritten, worst of 30 mismatch samples) | 0 | 0 | 0 | 0 | 0 | 0 |
 | strike_50fc (flips) | 0 | 0 | 0 | 0 | 0 | 0 |
 | strike_100fc (flips, stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read_disturb (mV, 30 mismatch samples) | at most 100 | not run | not run | 8.5 | not run | 6.5 |
-| leak_hold0 (nA) | at most 10 at ff_hot | 0.004 | | 0.18 | | |
-| leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.015 | | | | |
-| supply_current (uA) | at most 250 at tt | 238 | | | | |
+| strike_stuck_50fc (nodes left wrong, stretch) | 0 | 2 | 2 | 0 | 1 | 1 |
+| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 4.3 | 3.4 | 8.5 | 4.3 | 6.5 |
+| leak_hold0 (nA) | at most 10 at ff_hot | 0.004 | | 0.17 | | |
+| leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.010 | | | | |
+| supply_current (uA) | at most 250 at tt | 239.3 | | | | |
 | function_tt (bits wrong) | 0 | 0 | | | | |
-| hold_dc (mV, project row) | at most 100 | 136 | 782 | 3.7 | 5.8 | 286 |
-| hold_traffic (mV, project row) | at most 100 | | | 69 | 50 | |
-| edges_write, edges_read (ns, project rows) | at least 0 | 0.89, 1.77 | 1.54, 3.03 | 0.68, 1.34 | | |
+| patterns (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold_dc (mV, project row) | at most 100 | 136 | 807 | 3.4 | 27.6 | 287 |
+| hold_traffic (mV, project row) | at most 100 | | | 46 | 50 | |
+| edges_write, edges_read (ns, project rows) | at least 0 | | 1.54, 3.03 | 0.67, 1.32 | | |
+| clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The figures come from `signoff sim` and `signoff run` runs made while the cell was last changed.
-Strike, write_2ns at ss_cold and read_disturb at ff_hot and fs_hot were run on the final cell. The
-other figures were run with XA4 at 0.15 um instead of 0.25 um, and supply also before the write
-driver was resized. "not run" marks a corner that was not simulated with the final definition of
-the figure. The log of `make check` holds every figure of the committed sources. The row patterns (checkerboard and inverse at every corner) is
-judged by the CI run, which prints it. The rows model_agreement, bist_bench, bist_reset,
-flow_route, flow_setup and flow_hold have no bench yet, because the model and the self-test
-controller are not built, and stand in `signoff/pending` with every other open row.
+That run took 2234 s of wall time for `make check` on eight cores. The rows model_agreement,
+bist_bench, bist_reset, flow_route, flow_setup and flow_hold have no bench yet, because the model
+and the self-test controller are not built, and stand in `signoff/pending` with every other open
+row.
 
 ## Commands
 
