@@ -70,7 +70,11 @@ because the two series devices are both off while a zero is held, and the stack 
 at ff_hot. Three more devices are lvt for reasons other than speed. XA2 must leak more than XP3 to
 hold the floating N1 low. XA1 and XN3 carry no leakage while a zero is held (XN3 joins two nodes at
 the same level, XA1 joins ST to WBL, both low), and their lower threshold lets a 2 ns pulse write a
-one at ss_cold, where a standard device leaves ST near 0.63 V.
+one at ss_cold, where a standard device leaves ST near 0.63 V. XA4 is 0.25 um long, so a WBLB driven
+low by writes to other words of the column leaks less into the floating N2. In the hold bench at
+ff_hot, traffic_dev_mv is 46 mV at 0.25 um (CI run of revision c651bd3) and 70 mV at 0.15 um
+(``signoff sim hold`` on a copy). The cost is a weaker hold of N2 at sf_hot: dc_dev_mv is 27.6 mV
+against 5.8 mV. All figures are from the schematic.
 
 States
 ------
@@ -121,7 +125,10 @@ N2 keeps its level. This replaces a pull-down to VSS, which let a strike on ST c
 hold ST high through the loss of XN1's gate. A strike on STB turns on XP3 for its duration. XP3 is
 long, so N1 rises only partly. A strike on N1 leaves it high with nothing to restore it at low
 temperature. N1 then turns on XN2 against XP2. XN2 is long, so STB stays above half of VDD at every
-corner and the bit survives, but N1 stays wrong (stuck_nodes in the strike bench).
+corner and the bit survives, but N1 stays wrong (stuck_nodes in the strike bench). A strike on N2
+leaves it low in the same way, with only the leakage of XA4 from the parked WBLB to restore it.
+N2 then turns on XP1 against XN1. XP1 is weak, so ST stays low and the bit survives, but N2 stays
+wrong.
 
 The read port is gated by ST. ST has a holder in both states, so no single strike leaves it wrong
 at the corners where the cell holds.

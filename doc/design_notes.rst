@@ -29,19 +29,24 @@ by a search over lengths and widths at all five corners. With N2 fed from STB, a
 while a zero is held turns on a device between two high nodes, so N2 keeps its level. The lvt
 access device brings the floating N1 to 3 mV at ff_hot and 0.14 V at tt.
 
-Open failures of the cell, from ``benches/strike.sp`` and ``benches/hold.sp`` at each corner:
+Failures of the cell, from ``benches/strike.sp`` and ``benches/hold.sp`` at each corner:
 
-* ss_cold, zero held, 50 fC on N1: N1 stays high, because nothing restores it at -40 C. It turns
-  on XN2 against XP2, STB falls, and ST then drifts high by leakage. The bit is lost
-  (strike.flips_50fc = 1). The pull-ups and pull-downs of ST and STB must win opposite fights in
-  the two states, so no single ratio of XP2 to XN2 holds both this case and a strike on ST while
-  a one is held at fs_hot.
-* tt, ff_hot and fs_hot, zero held, 50 fC on N1: the bit survives but N1 stays high and STB rests
-  between the rails, which is two wrong nodes from one strike.
-* The floating N1 is not held at its rail at the DC operating point at tt (136 mV), fs_hot
-  (287 mV) and ss_cold (807 mV) in the hold bench of the CI run of revision c651bd3. At -40 C the devices' leakage is below the
-  simulator's junction conductance, so the level is set by gmin, but a floating node held through
-  a ratio of leakages does not reach its rail at low temperature. The hold_dc row stays open.
+* ss_cold, zero held, 50 fC on N1, with an earlier sizing of the latch: N1 stays high, because
+  nothing restores it at -40 C. It turns on XN2 against XP2, STB falls, and ST then drifts high by
+  leakage. The bit is lost (strike.flips_50fc = 1). Fix: the sizes of the cell as built, with XN2
+  at 0.42/1 weaker than XP2, keep STB above half of VDD while N1 is wrong. flips_50fc and
+  flips_100fc are 0 at all five corners in the CI run of revision c651bd3. They are also 0 at
+  ss_cold with XA4 at 0.15 um, in a ``signoff sim strike --corner ss_cold`` run on a copy.
+* Open: zero held, 50 fC on N1 or on N2. The bit survives, but the struck node stays wrong after
+  100 us. N1 stays high at tt, ss_cold and fs_hot, and N2 stays low at tt, ss_cold and sf_hot.
+  In the CI run of revision c651bd3, strike.stuck_nodes_50fc is 2 (tt), 2 (ss_cold), 1 (sf_hot),
+  1 (fs_hot) and 0 (ff_hot). A second strike from such a state is not simulated yet
+  (signoff/pending).
+* Open: the floating N1 is not held at its rail at the DC operating point at tt (136 mV), fs_hot
+  (287 mV) and ss_cold (807 mV) in the hold bench of the CI run of revision c651bd3. At -40 C the
+  devices' leakage is below the simulator's junction conductance, so the level is set by gmin, but
+  a floating node held through a ratio of leakages does not reach its rail at low temperature. The
+  hold_dc row stays open.
 
 Benches
 -------
@@ -76,6 +81,15 @@ Periphery
   is slow near its trip. The bench ramps down and back up and averages the two crossings.
 * The margin window of the read of zero first covered whole cycles and caught a 30 mV dip when
   PCHB falls. It now covers only the access phases.
+* With all-ones data in the measured cycles of the supply bench, the first write driver (3 um and
+  4 um line devices, 2 um cross-coupled pull-ups) and a write window that ran in every cycle drew
+  290 uA at tt, above the 250 uA limit (``signoff sim supply --corner tt`` on a copy with those
+  two blocks, schematic). Most of the excess was the driver: with only the first driver swapped
+  back the bench drew 287.7 uA, and with only the first window 247.3 uA (same bench, on copies).
+  The line devices were halved, the pull-ups cut to 0.84 um, and the window's first segment now
+  also takes the latched write enable (or3b), so it stays idle in cycles without a write.
+  supply_current is 239.3 uA at tt in the CI run of revision c651bd3, and write_2ns leaves no cell
+  unwritten in 30 samples at each corner.
 
 Row decoder
 -----------

@@ -53,7 +53,7 @@ First review
      - A strike on the node that gates a lone device leaves two nodes wrong, and gmin restores them in simulation.
      - high
      - The lone device of N2 is fed from STB, so a strike on ST joins two high nodes. Hold and strike benches use gmin of 1e-15 and count stuck nodes.
-     - strike: flips_50fc 0 at all five corners. stuck_nodes_50fc 2 (tt), 2 (ss_cold), 0 (ff_hot), 1 (sf_hot) and 1 (fs_hot), all from a strike on N1 while a zero is held.
+     - strike: flips_50fc 0 at all five corners. stuck_nodes_50fc 2 (tt), 2 (ss_cold), 0 (ff_hot), 1 (sf_hot) and 1 (fs_hot), from strikes on N1 (left high) and on N2 (left low) while a zero is held.
    * - R8
      - Current pushed into a node with no p diffusion is no strike.
      - medium
@@ -90,7 +90,7 @@ Second review
    * - 3
      - A node left wrong by one strike lets a second strike flip the bit.
      - high
-     - None yet. A strike on N1 while a zero is held leaves N1 high at tt, ss_cold and fs_hot.
+     - None yet. While a zero is held, a strike on N1 leaves N1 high at tt, ss_cold and fs_hot, and a strike on N2 leaves N2 low at tt, ss_cold and sf_hot.
      - Listed in signoff/pending (strike/second_strike).
    * - 4
      - A clock stopped low after a write leaves the write bitlines unparked.
