@@ -3,6 +3,8 @@ Design notes
 
 Each entry records a design failure met while building the macro, its cause and its fix. Figures
 come from schematic simulations (ngspice, sky130 combined models), named by bench and corner.
+Figures of a block as built name their run. Figures of earlier sizings come from development runs
+of the same benches, which were not kept.
 
 Bitcell wiring
 --------------
@@ -69,14 +71,23 @@ Benches
 * The whole-macro benches ran with a 20 ps print step, which ngspice also takes as the largest time
   step, so the function bench had not finished after 17 minutes. The step is now 0.2 ns, and the
   transitions are still resolved by the truncation-error control.
+* The control bench had a time-out of 5 minutes. Its 10 ps step over 128 ns with every kit cell
+  in the clock and control path takes about 200 s at tt in a ``signoff sim`` run, and 251 to
+  285 s per corner in a clean-clone ``make check`` of revision f581afd (2627 s in all), where it
+  shares the machine with the five whole-macro pattern runs. The project's own CI run of that
+  revision took 2804 s and ended in SIGNOFF FAIL on a spec item outside the pending list. The
+  part of its output that was kept does not name the item. No other bench came within half of
+  its time-out, so the control bench now has 20 minutes.
+
 
 Periphery
 ---------
 
 * The first skewed stage of the sense (pfet 2 um, nfet 0.42/0.15) tripped at 0.51 VDD at tt. A
-  3 um pfet and a 0.5 um long nfet give 0.55 VDD at tt and 0.67 VDD at the fast-n hot corners. At
-  ss_cold the trip stays near VDD minus the p threshold (0.48 VDD), and the read of one still
-  takes 0.62 ns there.
+  3 um pfet and a 0.5 um long nfet give 0.55 VDD at tt, 0.67 VDD at ff_hot and 0.68 VDD at
+  fs_hot. At ss_cold the trip stays near VDD minus the p threshold (0.48 VDD), and the read of one
+  still takes 0.62 ns there. These are from ``signoff sim periphery`` at all five corners on
+  revision f581afd.
 * A single falling ramp put the measured trip point 45 to 60 mV low at ss_cold, because the stage
   is slow near its trip. The bench ramps down and back up and averages the two crossings.
 * The margin window of the read of zero first covered whole cycles and caught a 30 mV dip when
@@ -95,9 +106,12 @@ Row decoder
 -----------
 
 * WLB rose 154 ps after WL fell at ss_cold. Its path has one more stage, and the first inverter's
-  0.5 um nfet was weak. A 1.0/2.0 um first inverter and a 6 um WLB pfet bring the skew to 56 ps.
+  0.5 um nfet was weak. A 1.0/2.0 um first inverter and a 6 um WLB pfet bring the skew to 56 ps
+  (``signoff sim decoder --corner ss_cold`` on revision f581afd).
 * Equal 2 um stack devices put 3.5 um of gate on EN in every row, and EN rose in 0.6 ns at
-  ss_cold. The EN device was narrowed and the address devices widened, so EN rises in 0.48 ns.
+  ss_cold. The EN device was narrowed and the address devices widened, and EN then rose in 0.48 ns
+  in a development run. The committed decoder bench drives EN from a buffer and does not print
+  its edge.
 
 Control
 -------
@@ -106,7 +120,10 @@ Control
   0.42/0.5 hvt pfet. Every delay uses clkdlybuf4s50_1.
 * A plain 16-cell write-window chain took 9.7 ns at ss_cold to rise again after CLK rise, so the
   park tap came late and WEN rose after EN_W. An or2 puts CLK back in at the start of each segment,
-  and every tap is high within 2.1 ns of CLK rise.
+  and the park tap is high 2.06 ns after CLK rise.
 * PCHB shared a nand with the latch gate and rose in 0.45 ns at ss_cold. It has its own nand2_2 and
   buf_8 (0.24 ns).
 * EN_R came 0.46 ns after CLK fall at ss_cold. Larger gates bring it to 0.32 ns.
+
+The figures of the control as built are from the control bench at ss_cold in a clean-clone
+``make check`` of revision f581afd.

@@ -63,7 +63,7 @@ First review
      - The whole-macro benches do not fit the CI time.
      - medium
      - Two-port streams, a separate supply bench, KLU and a 0.2 ns print step on the whole-macro benches.
-     - function at tt took 821 s on one core in a development run. The whole make check took 2234 s on eight cores.
+     - In a clean-clone make check of revision f581afd on eight cores with five jobs (other simulations shared the machine): function 771 s at tt, patterns 951 to 1160 s per corner, control 251 to 285 s per corner, 2627 s in all.
 
 Second review
 -------------
