@@ -29,7 +29,8 @@ bitlines judged 20 ns after the strike, then in ``benches/strike.sp``.
 The cell as built is wiring 3 with N2 fed from STB, an lvt access device on N1 and the sizes found
 by a search over lengths and widths at all five corners. With N2 fed from STB, a strike on ST
 while a zero is held turns on a device between two high nodes, so N2 keeps its level. The lvt
-access device brings the floating N1 to 3 mV at ff_hot and 0.14 V at tt.
+access device brings the floating N1 to 3 mV at ff_hot and 0.14 V at tt (hold bench, CI run of
+revision c651bd3).
 
 Failures of the cell, from ``benches/strike.sp`` and ``benches/hold.sp`` at each corner:
 
@@ -71,14 +72,14 @@ Benches
 * The whole-macro benches ran with a 20 ps print step, which ngspice also takes as the largest time
   step, so the function bench had not finished after 17 minutes. The step is now 0.2 ns, and the
   transitions are still resolved by the truncation-error control.
-* The control bench had a time-out of 5 minutes. Its 10 ps step over 128 ns with every kit cell
-  in the clock and control path takes about 200 s at tt in a ``signoff sim`` run, and 251 to
-  285 s per corner in a clean-clone ``make check`` of revision f581afd (2627 s in all), where it
-  shares the machine with the five whole-macro pattern runs. The project's own CI run of that
-  revision took 2804 s and ended in SIGNOFF FAIL on a spec item outside the pending list. The
-  part of its output that was kept does not name the item. No other bench came within half of
-  its time-out, so the control bench now has 20 minutes.
-
+* The control bench had a time-out of 5 minutes. Its 10 ps step over 128 ns with every kit cell in
+  the clock and control path takes about 200 s at tt in a ``signoff sim`` run, and 251 to 285 s per
+  corner in a clean-clone ``make check`` of revision f581afd (2627 s in all), where it shared the
+  machine with the five whole-macro pattern runs and with other simulations. The project's own CI
+  run of that revision took 2804 s and ended in SIGNOFF FAIL on a spec item outside the pending
+  list. The part of its output that was kept does not name the item. No other bench came within half
+  of its time-out, so the control bench now has 20 minutes. It took 195 to 239 s per corner in the
+  clean-clone ``make check`` of revision a13a6b9.
 
 Periphery
 ---------

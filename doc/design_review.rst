@@ -63,7 +63,7 @@ First review
      - The whole-macro benches do not fit the CI time.
      - medium
      - Two-port streams, a separate supply bench, KLU and a 0.2 ns print step on the whole-macro benches.
-     - In a clean-clone make check of revision f581afd on eight cores with five jobs (other simulations shared the machine): function 771 s at tt, patterns 951 to 1160 s per corner, control 251 to 285 s per corner, 2627 s in all.
+     - In a clean-clone make check of revision a13a6b9 on eight cores with five jobs: function 639 s at tt, patterns 743 to 867 s per corner, control 195 to 239 s per corner, 2035 s in all.
 
 Second review
 -------------
