@@ -164,7 +164,8 @@ Cdl13 dl13 0 4f
 Cdl14 dl14 0 4f
 Cdl15 dl15 0 4f
 
-.tran 10p 128n
+.option acct
+.tran 20p 128n
 
 * clock edges and write window
 .meas tran clkd_delay trig v(clk) val='vdd/2' rise=1 td=20n targ v(xdut.clkd) val='vdd/2' rise=1 td=20n

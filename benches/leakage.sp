@@ -28,20 +28,12 @@ Xone wwl0 o_wwlb wbl1 o_wblb rwl0 o_rbl o_vdd 0 rcs_bitcell
 .nodeset v(xzero.st)=0 v(xzero.n1)=0 v(xzero.stb)={vdd} v(xzero.n2)={vdd}
 .nodeset v(xone.st)={vdd} v(xone.n1)={vdd} v(xone.stb)=0 v(xone.n2)=0
 
-.option gmin=1e-15
+.option gmin=1e-19
 .control
 set num_threads=1
 op
-let i0 = i(vz_vdd) + i(vz_wwlb) + i(vz_wblb) + i(vz_rbl)
-let i1 = i(vo_vdd) + i(vo_wwlb) + i(vo_wblb) + i(vo_rbl)
-let i_hold0_na = i0 * 1e9
-let i_hold1_na = i1 * 1e9
-let hold0_over_hold1 = i0 / i1
-let st0 = v(xzero.st)
-let st1 = v(xone.st)
-echo "storage node st: zero cell $&st0 one cell $&st1"
-echo "i_hold0_na = $&i_hold0_na"
-echo "i_hold1_na = $&i_hold1_na"
-echo "hold0_over_hold1 = $&hold0_over_hold1"
+print i(vz_vdd) i(vz_wwlb) i(vz_wblb) i(vz_rbl) i(vo_vdd) i(vo_wwlb) i(vo_wblb) i(vo_rbl) v(vdd) > leakage.out
+print v(xzero.st) v(xzero.n1) v(xzero.stb) v(xzero.n2) v(xone.st) v(xone.n1) v(xone.stb) v(xone.n2) >> leakage.out
+rusage all
 .endc
 .end

@@ -9,50 +9,120 @@ of the same benches, which were not kept.
 Bitcell wiring
 --------------
 
-Six latch devices on four nodes leave two nodes with one device each. Four wirings were simulated
-with a 50 fC strike on each storage node in each state, first in a scratch deck with ideal parked
-bitlines judged 20 ns after the strike, then in ``benches/strike.sp``.
+First cut
+~~~~~~~~~
 
-1. Floating nodes gating only holders (ST pull-up from STB, pull-down from N2; STB pull-up from
-   N1, pull-down from ST; N1 and N2 fed from the rails). Two flips at tt. A strike on ST while a
-   zero is held turns on the only device of N2, which clears N2. N2 gates the pull-down of ST, so
-   ST stays high. The same pair (N1 and STB) flips the cell on a strike on N2 while a one is held.
-2. A hybrid of 1 and 3 (ST as in 3, STB as in 1). Two flips at tt, from the same ST and N2 pair.
-3. The four-node ring with two devices removed (ST pull-up from N2, pull-down from STB; STB
-   pull-up from ST, pull-down from N1), N1 and N2 fed from the rails. No flip at tt, but a flip at
-   ff_hot and fs_hot on strikes on ST and STB while a one is held, and N1 floated at 0.53 V at tt
-   (its access device leaked less than its pull-up), which turned on the STB pull-down and drew
-   47 nA holding zero.
-4. Wiring 3 with N1 fed from ST and N2 fed from STB. A strike on N1 drives it to 3.4 V, and its
-   own device then conducts into ST and flips the cell at tt.
+Six latch devices on four nodes leave two nodes with one device each. The first cut tried four
+hand-picked wirings and kept one that fed N2 from STB through an lvt device gated by ST. Its strike
+bench used EXP current sources, which set no breakpoint, and ``tran 1n 100u 0 5u`` put one time point
+in the nanosecond after each strike, so a 50 fC strike on ST moved it by 6 mV and the bench printed no
+flip. With breakpoints at the strikes, single 50 fC strikes flipped that cell at every corner (1 at tt
+and ss_cold and sf_hot, 2 at ff_hot and fs_hot). While a one was held, the device from N2 to STB
+conducted, so a strike on STB raised N2 too. Fix: every strike is a PWL current, every strike bench
+prints the peak move of the struck node and fails a strike that moved it by less than 0.3 V, no device
+joins ST to N1 or STB to N2 in either state, and the wiring and sizes come from the search below.
 
-The cell as built is wiring 3 with N2 fed from STB, an lvt access device on N1 and the sizes found
-by a search over lengths and widths at all five corners. With N2 fed from STB, a strike on ST
-while a zero is held turns on a device between two high nodes, so N2 keeps its level. The lvt
-access device brings the floating N1 to 3 mV at ff_hot and 0.14 V at tt (hold bench, CI run of
-revision c651bd3).
+Search over wirings
+~~~~~~~~~~~~~~~~~~~
 
-Failures of the cell, from ``benches/strike.sp`` and ``benches/hold.sp`` at each corner:
+``scripts/search_bitcell.py --stage wirings --second --gmin 1e-21`` enumerates every wiring in which
+ST and STB have a pull-up and a pull-down, N1 a pull-up and N2 a pull-down, each gated by any other
+storage node and fed from its rail or from any other storage node. A wiring is kept when ST and STB are
+driven from a rail in both states, N1 and N2 are driven while a one is held and float only at the level
+that their parked line holds (N1 low, N2 high), and no conducting device joins a same-level pair or two
+nodes at different levels. Of 2,985,984 wirings, 64 are kept, all with rail-fed devices. Each was
+written, then struck at tt with the eight 50 fC cases, and from every state left with a wrong node
+struck again on each other node, with the first sizes of the cell (run of the script at this revision,
+table in ``build/search``, not committed). Two wirings had no single-strike flip:
 
-* ss_cold, zero held, 50 fC on N1, with an earlier sizing of the latch: N1 stays high, because
-  nothing restores it at -40 C. It turns on XN2 against XP2, STB falls, and ST then drifts high by
-  leakage. The bit is lost (strike.flips_50fc = 1). Fix: the sizes of the cell as built, with XN2
-  at 0.42/1 weaker than XP2, keep STB above half of VDD while N1 is wrong. flips_50fc and
-  flips_100fc are 0 at all five corners in the CI run of revision c651bd3. They are also 0 at
-  ss_cold with XA4 at 0.15 um, in a ``signoff sim strike --corner ss_cold`` run on a copy.
-* Open: zero held, 50 fC on N1 or on N2. The bit survives, but the struck node stays wrong after
-  100 us. N1 stays high at tt, ss_cold and fs_hot, and N2 stays low at tt, ss_cold and sf_hot.
-  In the CI run of revision c651bd3, strike.stuck_nodes_50fc is 2 (tt), 2 (ss_cold), 1 (sf_hot),
-  1 (fs_hot) and 0 (ff_hot). A second strike from such a state is not simulated yet
-  (signoff/pending).
-* Open: the floating N1 is not held at its rail at the DC operating point at tt (136 mV), fs_hot
-  (287 mV) and ss_cold (807 mV) in the hold bench of the CI run of revision c651bd3. At -40 C the
-  devices' leakage is below the simulator's junction conductance, so the level is set by gmin, but
-  a floating node held through a ratio of leakages does not reach its rail at low temperature. The
-  hold_dc row stays open.
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring (gates of the ST pull-up, ST pull-down, STB pull-up, STB pull-down, N1 pull-up, N2 pull-down)
+     - Single flips
+     - Second flips
+     - Nodes left wrong
+   * - N2, STB, ST, N1, STB, ST
+     - 0
+     - 6
+     - 6
+   * - STB, N2, N1, ST, N2, N1
+     - 0
+     - 4
+     - 4
+
+Every other wiring flipped on 1 to 4 single strikes. In the second wiring a strike that leaves N2 low
+turns on the pull-up of N1, which then stays high too, so one strike leaves two floating nodes wrong.
+Only the first wiring gates each lone device by a driven node of the other pair (N1's pull-up by STB,
+N2's pull-down by ST), so one strike leaves at most one floating node wrong. It was sized further.
+
+Sizing
+~~~~~~
+
+``scripts/search_bitcell.py --stage attempts --gmin 1e-21`` runs the three recorded sizings at the
+five corners: strikes at 50 fC with second strikes, a 2 ns write of one and of zero judged on all four
+nodes, and the floating levels from each node's own currents. The floating nodes' devices were fixed
+first (XA2 1.0/0.15 lvt, XA4 0.42/0.15, XP3 0.42/2, XN3 0.42/4), because with XA4 at 0.25 um and XN3 at
+0.5 um, N2 settled 1.6 V below VDD at sf_hot and 1.2 V below it at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Flips at tt, ss_cold, ff_hot, sf_hot, fs_hot
+     - Writes
+   * - first sizes, n access on ST, p access on STB, no capacitor
+     - 3, 8, 2, 0, 2
+     - all written
+   * - strong holders (XP2 1.0/0.15, XN1 1.0/0.15), 40 fF MIM on ST and STB
+     - 0, 0, 0, 0, 0
+     - a one is not written at ss_cold
+   * - strong holders, 32 fF and 43 fF MIM, p access on ST, n access on STB (the cell as built)
+     - 0, 0, 0, 0, 0
+     - all written
+
+The first sizing flips on second strikes. With N1 left high, XN2 beat XP2 and STB fell, so a second
+strike on ST stayed high. Where the sizes let XP2 win that fight, a strike on ST while a one is held
+let XP2 lift STB before XP1 could restore ST. Both cases are decided by how far a strike moves ST or
+STB, so MIM capacitors were added. A random search over the holders' sizes with capacitors up to 30 fF
+(``--stage sizes``, seed 2, stopped after 30 candidates at all five corners) found no sizing without a
+flip; the best flipped 4 times, 3 of them at ss_cold. With 40 fF on each node, no strike flips the cell, but with an n
+access device on ST and a p device on STB a written one arrived at ss_cold only 0.76 V high on ST and
+0.94 V low on STB, and the strong holders restored the zero. Writing ST through a p device and STB
+through an n device delivers a written one at full level. The written zero then arrives only to within
+a threshold, and ST resolved so slowly at ss_cold that XN3 drained the floating N2 before ST fell, until
+XA3 was widened to 2 um.
+
+In the clean-clone ``make check`` of revision cb92c1c, read_disturb read 100.6 mV at fs_hot in mismatch
+sample 28, above its 100 mV limit (ff_hot worst 77.3 mV). The floating N2 of the cell holding 0 fell
+to 1.88 V while word 1 of its column was written with a one, because WBLB was driven low and the
+0.15 um XA4 leaked N2 towards it. With XA4 at 0.18 um the worst of 30 samples was 15.8 mV at fs_hot and
+ff_hot (``signoff sim read_disturb --corner fs_hot,ff_hot --samples 30`` on a copy). The level deck
+then puts N2 877 mV below VDD at ss_cold and 44 mV below it at sf_hot, against 56 mV and 15 mV at
+0.15 um, so hold_dc misses by more at ss_cold, where it was already missed through N1.
+
+While sizing, the search first wrote its PWL times with six digits, so the points of a second strike
+at 100.03 us coincided and ngspice dropped the strike. The search then reported no second flip, and the
+strike bench, which checks the peak of every struck node, found 8 at tt. The times are now written with
+twelve digits.
+
+Floating N1 at -40 C
+~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold N1 settles 0.55 V above VSS. With N1 forced to 0.2 V, the gate-induced drain leakage of
+XP3, whose gate is at VDD, is 25 fA at ss_cold and 0.31 pA at ff, 1.98 V, -40 C, while XA2 pulls 0.14 fA
+and 9 fA (ngspice's igidl and id of the two devices in a direct operating point of the level deck, on a
+copy). Widening XA2 to 1.5 um moved the level to 0.51 V. The level stays below the threshold of XN2 and
+no strike flips the cell at ss_cold, but hold_dc is not met there.
 
 Benches
 -------
+
+* The hold bench first also held a cell storing 1 at a DC operating point. At ss with low RC and at
+  fs, 1.62 V, -40 C, the operating points of its sweeps fell to the other state, and the bench failed
+  its state check (crossing runs of revision 71f9d7e). That cell drives every node, so it is now judged
+  in the traffic bench after it has been written, and the hold bench keeps only the cell holding 0,
+  whose floating nodes it forces.
 
 * The strike bench was first run to 2 us with the time step bounded by the print step, and ran for
   minutes per case. A floating node needs tens of microseconds to move at 125 C, so the run was
@@ -80,6 +150,120 @@ Benches
   list. The part of its output that was kept does not name the item. No other bench came within half
   of its time-out, so the control bench now has 20 minutes. It took 195 to 239 s per corner in the
   clean-clone ``make check`` of revision a13a6b9.
+
+* read_access set its sixteen column cells and the 45 load cells of its three rows by .nodeset
+  alone. At ff, 1.98 V and -40 C the operating point is found only by dynamic gmin stepping, which
+  drops every nodeset state, and the read of 1 then returned 0. The slice benches now count the
+  cells whose ST or STB lies more than a tenth of VDD from the rail of its stored bit, at the
+  operating point for cells set by .nodeset and just before the measured cycle for cells set by
+  writing. Each prints lost_states and prints its row's figure only when it is 0. In
+  ``signoff sim read_access --corner ff_hot --at temp=-40 --samples 0`` on a copy of revision
+  c451687, lost_states is 61 of 61 and no t_access_ns is printed. At tt it is 0, with t_access_ns
+  2.108 ns as before. The states themselves are still lost at that crossing.
+* KLU loses the same states at tt. With ``.option klu`` read_access reached its operating point by
+  gmin stepping, 43 of its 61 cells lost their states, and the read of 1 failed (``signoff sim
+  read_access --corner tt`` on a copy). read_access and edges keep the default solver.
+
+Run time
+~~~~~~~~
+
+Every bench must end its run with ngspice's own accounting (``rusage all`` as the last line of a
+.control block, ``.option acct`` in a plain deck). ``make check`` sums the elapsed time of every
+run.log under ``build/signoff/`` with ``scripts/ngspice_time.py`` and prints it by bench. A log
+without that line fails ``make check``, so a run that crashed or timed out is never counted as
+zero.
+
+The times below are ngspice's elapsed time in one ``signoff sim BENCH --corner C --samples 0``
+run each, schematic, on copies of revision 300513e (before) and of revisions c451687 and 754c2a9
+(after). The machine was
+shared with other simulations at a load of 4 to 10 on eight cores, so a time is good to about
+20 %. Runs is the number of runs of the bench in ``make check``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - tt before (s)
+     - tt after (s)
+     - ss_cold before (s)
+     - ss_cold after (s)
+   * - patterns
+     - 5
+     - 1184
+     - unchanged
+     - 1242
+     - unchanged
+   * - write_2ns
+     - 150
+     - 13.6
+     - 10.3
+     - 9.9
+     - 7.7
+   * - read_disturb
+     - 150
+     - 13.9
+     - 10.4
+     - 14.3
+     - 10.9
+   * - control
+     - 5
+     - 250
+     - 154
+     - 256
+     - 201
+   * - read_access
+     - 5
+     - 103
+     - 114
+     - 112
+     - 119
+   * - edges
+     - 2
+     - 52
+     - 54
+     - 56
+     - 65
+   * - supply
+     - 1
+     - 332
+     - unchanged
+     - not run
+     - not run
+
+write_2ns and read_disturb now solve with KLU. Their time points and every printed figure are the
+same at tt and at ss_cold (write_ns 0.556 ns and 3.215 ns, dv_mv 4.082 mV and 3.161 mV, fails and
+read_errors 0). read_access and edges gained the held-state checks and their saved nodes. Their
+time points are the same as before and so are their figures (t_access_ns 2.108 ns and 2.734 ns,
+write_margin_ns 0.855 ns and 1.537 ns), and the longer times are within the spread of the shared
+machine.
+
+The control bench now runs with a 20 ps step in place of 10 ps. Every delay and edge that it
+prints stays within 6.3 ps of the 10 ps run at tt and within 3.0 ps at ss_cold, and every count and
+flag is the same (enable_errors, wen_low_when_stopped and the latch setup and hold counts). At tt a
+50 ps step moved the delays by up to 28 ps, a 0.1 ns step by up to 102 ps, and a 50 ps step with
+``trtol=1`` by up to 14 ps. A .save list of the 26 measured nodes left the 10 ps run at 257 s.
+
+The following cuts were tried and rejected because they moved a figure.
+
+* Whole macro, ``reltol=2e-3`` and a 1 ns step limit (the defaults and a 0.2 ns limit before):
+  patterns took 823 s at tt with every read right and every Q level within 10 mV, but at ss_cold
+  (758 s) 28 of the 32 reads returned ones for zeros, 224 wrong bits in all.
+  Either change alone keeps every read right at ss_cold, with Q within 5 mV, and saves nothing
+  there (1265 s with the 1 ns limit, 1190 s with ``reltol=2e-3``).
+* write_2ns with a larger step limit: write_ns at tt is 0.556 ns with 50 ps, 0.532 ns with 0.1 ns
+  and 0.477 ns with 0.25 ns. The write time depends on the step, so the step stays at 50 ps.
+* read_disturb with a 0.25 ns step limit: dv_mv 3.959 mV against 4.082 mV at tt, for a run of
+  11.6 s against 13.9 s.
+* ``.option bypass=1`` on write_2ns: 14.7 s against 13.6 s at tt.
+* patterns with ``abstol=1e-10 vntol=1e-5``: every read right at ss_cold with Q within 1.5 mV, and
+  47,424 Newton iterations against 47,658 (1274 s against 1242 s), so nothing was gained.
+
+The ngspice time of ``make check`` is still well above the 6,000 s of the budget. From the runs
+above, patterns alone needs about 6,000 s at its five corners, write_2ns and read_disturb about
+3,000 s for their 300 mismatch runs, and control, read_access, edges and supply about 2,000 s. The
+whole-macro benches spend their time in Newton iterations (47,658 at ss_cold, about six for each
+time point), and no option tried here lowered them without moving a figure.
 
 Periphery
 ---------
@@ -121,10 +305,138 @@ Control
   0.42/0.5 hvt pfet. Every delay uses clkdlybuf4s50_1.
 * A plain 16-cell write-window chain took 9.7 ns at ss_cold to rise again after CLK rise, so the
   park tap came late and WEN rose after EN_W. An or2 puts CLK back in at the start of each segment,
-  and the park tap is high 2.06 ns after CLK rise.
+  and the park tap was high 2.06 ns after CLK rise (revision f581afd). Park is now restarted by the
+  latch gate, as the supply-current notes describe.
 * PCHB shared a nand with the latch gate and rose in 0.45 ns at ss_cold. It has its own nand2_2 and
   buf_8 (0.24 ns).
 * EN_R came 0.46 ns after CLK fall at ss_cold. Larger gates bring it to 0.32 ns.
 
 The figures of the control as built are from the control bench at ss_cold in a clean-clone
 ``make check`` of revision f581afd.
+
+Supply current
+--------------
+
+supply_current is the macro's current at tt with a write of all ones and a read alternating at
+50 MHz (``benches/supply.sp``). Its split by block below is taken on copies of the run's deck,
+outside the repository, in which the VDD of every block, and of the parts of the write driver and
+the control named in the table, comes through its own 1 mOhm resistor. Every figure is from the
+schematic with the bitcell of the revision named and the estimated wire loads. The copy of
+revision bb49c75 also sets every cell to a stored zero with .nodeset (see the last notes) and
+draws 0.5 % less than the bench itself, because the cells that the bench never writes start from
+other states. The copy of revision f270e5f sets no state and is within 0.1 % of its bench.
+
+.. list-table:: Supply current at tt by block (uA)
+   :header-rows: 1
+
+   * - Block
+     - Revision f270e5f
+     - Revision bb49c75
+   * - write drivers, line pull-ups XMPL and XMPR
+     - 90.9
+     - 45.6
+   * - write drivers, cross-coupled pull-ups
+     - 25.1
+     - 12.4
+   * - write drivers, WEN pfet of the nand
+     - 14.5
+     - 7.2
+   * - write drivers, other devices
+     - 9.2
+     - 4.3
+   * - control, delay cells
+     - 15.5
+     - 15.5
+   * - control, input latches
+     - 11.9
+     - 11.5
+   * - control, other gates
+     - 23.9
+     - 22.2
+   * - precharge
+     - 19.9
+     - 20.0
+   * - output latches
+     - 11.5
+     - 11.4
+   * - sense
+     - 8.7
+     - 8.7
+   * - write decoder
+     - 4.8
+     - 4.8
+   * - read decoder
+     - 3.3
+     - 3.3
+   * - array
+     - 0.2
+     - 0.0
+   * - sum on the copy
+     - 239.4
+     - 166.9
+   * - supply.idd_ua, ``signoff sim supply --corner tt --samples 0``
+     - 239.3
+     - 167.8
+
+Each write of a one swings both write bitlines of every column from their parked levels and back,
+so the line pull-ups carry the largest share. The delay cells of CLKD switch in every cycle, and
+the cells of the write window and park only in write cycles.
+
+* Park restarted from CLK through an or2, three delay cells after CLK rise and two before CLKD.
+  WEN (wel, precharge_bar and park) was then high for 0.7 ns at tt after every write, with the
+  latched write enable still set, and every write driver drove its lines to the written value and
+  parked them again. Every write therefore swung the write bitlines twice, and the drivers drew
+  139.4 uA. Park is now restarted by the latch gate (CLK and CLKD), and held by the write window
+  only while CLK is low and, after a read, also while CLK is high (nand2 of CLK and wel into an
+  a21o), so it never moves in a read cycle. The drivers' share fell to 69.5 uA and
+  supply_current to 167.8 uA (``signoff sim supply --corner tt`` at revision bb49c75). Park is now
+  high again 5.56 ns after CLK rise at ss_cold (control bench, revision bb49c75), 4.4 ns before
+  the next CLK fall at 50 MHz.
+* A first form of the fix restarted park from the window and the latch gate alone (a21o of window,
+  CLK inverted and gate). After a read the window stays high, so park fell for the CLK-to-CLKD time
+  in every cycle. Its one supply run printed 1050 uA, with no cell states saved, and it was
+  replaced.
+* The cross-coupled pull-ups were narrowed from 0.84 to 0.42 um, because their fight with the line
+  pull-downs is current. A copy of the supply deck drew 165.0 uA against 166.9 uA, but in the
+  edges bench WBL, still rising when the write wordline opens, dipped to 1.42 V at ss_cold under a
+  cell being flipped, below the bench's 0.9 VDD threshold. edges_write read -6.29 ns at ss_cold and
+  -3.18 ns at ff_hot (``signoff sim edges`` at revision 29feec6). The pull-ups are back at 0.84 um.
+* Pull-ups in series with the cross-coupled pair, so that a line rises only after the other has
+  fallen, were simulated on a copy of one column with its driver (a write of one every 40 ns).
+  They remove the fight but not the charge (171.6 fC a write against 171.7 fC at tt), and WBL then
+  reached 0.9 VDD 0.67 ns after WEN instead of 0.26 ns, after the write wordline. Not used.
+* The supply deck sets no cell state, and its operating point can leave cells of words that it
+  never writes at their metastable point. A copy of the supply deck of revision bb49c75 with a
+  1 mOhm resistor in each supply drew 5.4 mA in the array, and a ``signoff sim supply --corner tt``
+  run of revision 29feec6 printed 3136.5 uA, whose cell states were not saved. The copy that gives
+  the split of revision bb49c75 sets every cell with .nodeset, and then draws 161 nA from VDD at
+  the operating point.
+* edges_write reads -3.16 ns at ff_hot at revision bb49c75 (``signoff sim edges --corner
+  ff_hot``). With the park gates of revision f270e5f put back into a copy of that deck it reads
+  0.67 ns. The figure takes the first fall of WBL through 0.9 VDD after 10 ns, which includes the
+  write itself. At revision bb49c75 the operating point leaves the written cell at a stored zero,
+  and WBL dips to 1.74 V while the cell flips, below 0.9 VDD (1.78 V). With the gates of f270e5f it left that cell with N1
+  at 1.90 V and STB at 1.68 V, so the write flipped little and WBL stayed above 1.80 V. Taken from
+  the fall of the write wordline below 0.3 V, the margin is 0.62 ns at bb49c75 and 0.67 ns with the
+  gates of f270e5f (plain ngspice on copies of the run's deck, read from their waveforms). The
+  bench now takes the park as the last fall of WBL through 0.9 VDD in the write cycle, so a dip
+  under a flipping cell is no longer read as the park, and a park before the wordline's fall still
+  reads negative.
+
+Layout
+------
+
+DRC failures met while drawing the bitcell (``layout/rcs_bitcell.tcl``):
+
+* Shared source and drain contacts of an lvt and a standard device overlap only in part, and Magic
+  reports such overlapping contacts between subcells. Every device is flattened into the cell.
+* The gate contact of a 0.15 um gate is widened, and beside a contacted 0.29 um shared diffusion
+  it broke poly.2 spacing to the next gate. Such diffusions are drawn 0.30 um wide.
+* Gate contacts below the n row were too close to the substrate tap (licon.9 together with
+  psdm.5a). The n row was raised away from the tap.
+* Where a shared diffusion joins devices of different widths (XN2 0.42 um beside XN1 1.0 um, XP2
+  1.5 um beside XP1 0.42 um), the end cap of the narrow gate lay 0.01 um from the wide diffusion
+  (poly.4, found by the Magic DRC of the array). A shared diffusion is 0.375 um wide wherever the width steps.
+* A via pad joined to the next pad by a 0.14 um metal-2 run, and a via pad ending a metal-1 track
+  beside a metal-1 jog, left notches narrower than met2.2 and met1.2 (0.14 um). The run is drawn as
+  wide as the pads, and the notch on metal 1 is filled.

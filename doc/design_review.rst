@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed twice by reading, before any simulation. The table lists each case that
 held, its severity, what was done, and the bench that covers it with its last figure. Figures are
-from schematic simulations with the estimated wire loads, made by one ``make check`` run on a
-clean clone of the sources at revision c651bd3, whose circuits and benches this revision keeps;
-corners are named as in the specification's corner table.
+from schematic simulations with the estimated wire loads. Unless a row names another run, they come
+from one ``make check`` run on a clean clone of the sources at revision de77ff7. Corners are named
+as in the specification's corner table.
 
 First review
 ------------
@@ -23,7 +23,7 @@ First review
      - The read address changes while the read decoder is enabled, so the old word's read wordline fires and a read of 0 returns 1.
      - high
      - Inputs pass latches that close at CLK fall, with a setup time. Read access is timed from an address arriving exactly 1 ns before CLK fall.
-     - read_access: the read of word 0 (holding 0) follows a read of word 2 (holding 1) with RA at the setup limit. No read error, RBL stays at 1.80 V (tt) and 1.62 V (ss_cold), t_access_ns 2.11 (tt) and 2.73 (ss_cold).
+     - read_access: the read of word 0 (holding 0) follows a read of word 2 (holding 1) with RA at the setup limit. No read error, RBL stays at 1.80 V (tt) and 1.62 V (ss_cold), t_access_ns 2.11 (tt) and 2.74 (ss_cold).
    * - R2
      - One enable for both decoders raises the write wordline in read-only cycles, so the parked zero-writing bitlines clear a word holding 1.
      - high
@@ -33,7 +33,7 @@ First review
      - Write bitlines or inputs move while the write wordline is still falling.
      - high
      - CLKD delays precharge, latch reopening and parking past the wordline turn-off. The write window is self-timed and WEN falls after it.
-     - edges: write_margin_ns 0.67 (ff_hot) and 1.54 (ss_cold), read_margin_ns 1.32 (ff_hot) and 3.03 (ss_cold), rows edges_write and edges_read.
+     - edges: write_margin_ns 0.62 (ff_hot) and 1.38 (ss_cold), read_margin_ns 1.32 (ff_hot) and 3.07 (ss_cold), rows edges_write and edges_read.
    * - R4
      - The output latch opens on every CLK low, so Q falls in a write-only cycle and a read of 0 is timed at the latch opening.
      - high
@@ -42,18 +42,18 @@ First review
    * - R5
      - A parked bitline pulls a node that floats while a one is held towards the wrong value at hot corners.
      - high
-     - The single-driven nodes float only while a zero is held, where the parked lines match their levels. Hold is judged at a DC operating point.
-     - hold: dc_dev_mv 3.4 (ff_hot), 27.6 (sf_hot), 136 (tt), 287 (fs_hot) and 807 (ss_cold). The row hold_dc is open.
+     - The single-driven nodes float only while a zero is held, where the parked lines match their levels. Hold takes each floating level from the node's own currents (C5).
+     - hold: dc_dev_mv 70 (tt), 876 (ss_cold), 16 (ff_hot), 44 (sf_hot) and 19 (fs_hot). The row hold_dc stands in ``signoff/pending`` for ss_cold.
    * - R6
      - Floating nodes drift while the column takes writes of the other value.
      - high
      - The write drivers drive data only while WEN is high, and park otherwise.
-     - hold: traffic_dev_mv 46 (ff_hot) and 50 (sf_hot) after 100 writes of the other value.
+     - traffic: traffic_dev_mv 78 (ff_hot) and 54 (sf_hot) after 100 writes of the other value.
    * - R7
      - A strike on the node that gates a lone device leaves two nodes wrong, and gmin restores them in simulation.
      - high
-     - The lone device of N2 is fed from STB, so a strike on ST joins two high nodes. Hold and strike benches use gmin of 1e-15 and count stuck nodes.
-     - strike: flips_50fc 0 at all five corners. stuck_nodes_50fc 2 (tt), 2 (ss_cold), 0 (ff_hot), 1 (sf_hot) and 1 (fs_hot), from strikes on N1 (left high) and on N2 (left low) while a zero is held.
+     - First fixed by feeding N2 from STB, which the review of the first cut (C1) showed wrong. Now N1's pull-up is gated by STB and N2's pull-down by ST, so one strike leaves at most one floating node wrong, and the holders that a wrong floating node gates lose their fights (C2). Hold and strike benches use gmin of 1e-19 and 1e-21 and count the nodes left wrong.
+     - strike: see C1 and C2.
    * - R8
      - Current pushed into a node with no p diffusion is no strike.
      - medium
@@ -63,7 +63,7 @@ First review
      - The whole-macro benches do not fit the CI time.
      - medium
      - Two-port streams, a separate supply bench, KLU and a 0.2 ns print step on the whole-macro benches.
-     - In a clean-clone make check of revision a13a6b9 on eight cores with five jobs: function 639 s at tt, patterns 743 to 867 s per corner, control 195 to 239 s per corner, 2035 s in all.
+     - See C6.
 
 Second review
 -------------
@@ -90,8 +90,8 @@ Second review
    * - 3
      - A node left wrong by one strike lets a second strike flip the bit.
      - high
-     - None yet. While a zero is held, a strike on N1 leaves N1 high at tt, ss_cold and fs_hot, and a strike on N2 leaves N2 low at tt, ss_cold and sf_hot.
-     - Listed in signoff/pending (strike/second_strike).
+     - See C2 below.
+     - strike: see C2.
    * - 4
      - A clock stopped low after a write leaves the write bitlines unparked.
      - high
@@ -107,3 +107,137 @@ Second review
      - medium
      - Writes and reads in the measured cycles use all-ones data, so every RBL, WBL and WBLB swings.
      - supply: 239.3 uA at tt.
+
+Review of the first cut
+-----------------------
+
+The first cut (revision f270e5f) was read with its waveforms, and benches were rerun on copies at the
+five corners and at crossings. The plan was then reviewed again (P rows). Figures in the last column
+are from the schematic unless they say otherwise, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last figure
+   * - C1
+     - The strikes of the strike bench set no breakpoint and did not land. Struck properly, the cell flipped at every corner, and a device joined N2 to STB while a one was held.
+     - critical
+     - PWL strikes, the peak move of every struck node printed and a move under 0.3 V failing the run. Wiring and sizes from a search over all 64 wirings that meet the static conditions, then over sizes at the five corners (design notes).
+     - strike: flips_50fc 0 at all five corners, every strike landed (peak moves printed per case). cell_strike on the extracted cell: 0 at all five corners.
+   * - C2
+     - A second strike flipped a cell that a first strike left with a wrong node.
+     - high
+     - Second strikes from every state left wrong 100 us after a first strike, counted in flips_50fc. The holders that a floating node gates lose by W/L ratios of 16 and 29, and MIM charge on ST and STB keeps a strike below half of VDD.
+     - strike: second_flips_50fc 0 at all five corners. Nodes left wrong 100 us after a first strike: 2 (tt), 3 (ss_cold), 0 (ff_hot), 1 (sf_hot) and 1 (fs_hot); their recovery times are in the bitcell document.
+   * - C3
+     - A latch device was nfet_01v8_lvt.
+     - high
+     - Every latch device is nfet_01v8 or pfet_01v8. XA2 and XA3 stay lvt, for the reasons in the bitcell document.
+     - cells/rcs_bitcell.spice, read at this revision.
+   * - C4
+     - At ff, 1.98 V, -40 C an operating point reached by gmin stepping lost the stored states, and read_access, leakage, strike and hold printed figures from them.
+     - high
+     - The strike and traffic benches write their cells and check every storage node before they measure. Hold forces the floating nodes and checks the driven ones, leakage checks all four nodes at its operating point, and the slice benches count lost states and print no figure with one.
+     - read_access at ff, 1.98 V, -40 C (``signoff sim read_access --corner ff_hot --at temp=-40``, revision 3955bb8): lost_states 61 of 61 and no t_access_ns, so the row fails there instead of printing a figure. The slice benches still set their cells with .nodeset, and this case stands in ``signoff/pending``.
+   * - C5
+     - The levels of the floating nodes at -40 C were set by gmin.
+     - high
+     - Hold takes each floating level from the node's own currents (a DC sweep of the forced node) and prints how far dividing gmin by 100 moves it (row hold_gmin). Hold, strike, traffic and leakage use gmin of 1e-19 or 1e-21.
+     - hold: gmin_shift_mv at most 0.37 (ss_cold), row hold_gmin met at every corner.
+   * - C6
+     - make check took 2035 s on eight cores and 9,000 to 11,800 s of ngspice time.
+     - high
+     - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches are unchanged.
+     - make check of revision de77ff7: 3129 s of wall time on eight cores and 14,013 s of ngspice time over 339 runs (patterns 6,318 s, read_disturb 2,249 s, write_2ns 1,843 s, control 950 s, function 911 s). The budget is not met and stands in ``signoff/pending``.
+   * - C7
+     - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
+     - medium
+     - Park is restarted by the latch gate, so WEN no longer pulses after every write and the write bitlines swing once a write. The split by block is in the design notes.
+     - supply: 179.2 uA at tt on the schematic with the estimated wire loads. With the drawn cell in the macro, 264.4 uA at tt (``signoff sim supply`` on a copy), so the 225 uA with the drawn cell is not met and stands in ``signoff/pending``.
+   * - P1
+     - A floating node whose access device was of the type of its lone latch device could not be written.
+     - critical
+     - N1 (floating low) has an n access device and N2 (floating high) a p access device. write_2ns judges all four storage nodes.
+     - write_2ns: fails 0 in 30 of 30 mismatch samples at every corner.
+   * - P2
+     - Second-strike flips inside one figure hid which case failed.
+     - high
+     - The strike bench prints single_flips and second_flips apart, their sum as flips_50fc, and the recovery time of every wrong node.
+     - strike: the case lines of each run log.
+   * - P5
+     - The CI budget was nearly spent before the new work.
+     - high
+     - See C6. The circuit fault is aimed at a short bench.
+     - make check of revision de77ff7: 3129 s of wall time on eight cores and 14,013 s of ngspice time over 339 runs (patterns 6,318 s, read_disturb 2,249 s, write_2ns 1,843 s, control 950 s, function 911 s). The budget is not met and stands in ``signoff/pending``.
+
+Crossings
+---------
+
+The bitcell benches were run once outside CI at the crossings that the specification's ranges allow,
+with ``signoff sim scripts/crossings.toml hold leakage strike write_2ns read_disturb --corner ...
+--samples 0`` (schematic, revision 71f9d7e for strike, write_2ns and read_disturb, and revision cb92c1c
+for hold and leakage). ``scripts/crossings.toml`` adds the seven corners to the macro's configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - strike flips at 50 fC (100 fC)
+     - write_2ns fails, write time (ns)
+     - read_disturb (mV)
+     - floating N1, N2 off their rails (mV)
+     - leakage holding 0 (nA)
+   * - ss, 1.62 V, 125 C
+     - 0 (8)
+     - 0, 0.97
+     - 0.6
+     - 13, 2
+     - 0.13
+   * - ff, 1.62 V, 125 C
+     - 0 (8)
+     - 0, 0.44
+     - 29.8
+     - 2, 0
+     - 0.23
+   * - ff, 1.98 V, -40 C
+     - 0 (8)
+     - 0, 0.44
+     - 1.4
+     - 541, 0
+     - no figure, N1 off its rail at the operating point
+   * - sf, 1.62 V, -40 C
+     - 0 (4)
+     - 0, 1.20
+     - 0.7
+     - 240, 1057
+     - no figure, N1 off its rail at the operating point
+   * - fs, 1.62 V, -40 C
+     - 0 (8)
+     - 0, 0.71
+     - 0.9
+     - 557, 0
+     - no figure, N1 off its rail at the operating point
+   * - ss, 1.62 V, -40 C, low RC
+     - 0 (9)
+     - 0, 1.06
+     - 0.8
+     - 549, 56
+     - no figure, N1 off its rail at the operating point
+   * - ff, 1.98 V, 125 C, high RC
+     - 0 (8)
+     - 0, 0.37
+     - 44.9
+     - 2, 0
+     - 0.25
+
+No crossing flips the cell at 50 fC or leaves it unwritten. At -40 C the floating levels miss the project
+row hold_dc. N1 is lifted by the gate-induced drain leakage of XP3. At sf, 1.62 V, -40 C, N2 is pulled
+down by the off current of XN3, 0.53 fA against 0.007 fA from XA4 with N2 0.2 V below VDD (a direct
+operating point of the search's level deck, on a copy). These stand in
+``signoff/pending`` under crossings. The decoder, periphery and control benches have not been run at the
+crossings.

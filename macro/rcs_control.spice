@@ -26,7 +26,12 @@ Xdelay10 restart2 VSS VSS VDD VDD delay10 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xdelay11 delay10 VSS VSS VDD VDD window sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * write driver park, falling edge
-Xrestart3 CLK window VSS VSS VDD VDD restart3 sky130_fd_sc_hd__or2_1
+* After a write, park is held low from CLK rise until the latch gate (CLK and CLKD) restarts
+* it, so it cannot rise before CLKD has pulled precharge_bar low. Restarted from CLK, park rose
+* before CLKD and raised WEN for a moment after every write, which swung every write bitline a
+* second time. After a read, the window stays high and park does not move.
+Xpark_hold CLK wel VSS VSS VDD VDD park_hold sky130_fd_sc_hd__nand2_1
+Xrestart3 window park_hold gate VSS VSS VDD VDD restart3 sky130_fd_sc_hd__a21o_1
 Xdelay12 restart3 VSS VSS VDD VDD delay12 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xdelay13 delay12 VSS VSS VDD VDD delay13 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xdelay14 delay13 VSS VSS VDD VDD park sky130_fd_sc_hd__clkdlybuf4s50_1

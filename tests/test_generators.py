@@ -63,6 +63,33 @@ class Streams(unittest.TestCase):
         self.assertIn("/ 160.0e-9", deck)
 
 
+class HeldStates(unittest.TestCase):
+    def test_every_nodeset_cell_is_checked_at_the_operating_point(self):
+        for deck in (gen_benches.access_bench(), gen_benches.edges_bench()):
+            cells = re.findall(r"^\.nodeset v\((\S+)\.st\)", deck, re.M)
+            self.assertGreater(len(cells), 0)
+            for cell in cells:
+                self.assertIn(f"let held = v({cell}.st)[0]", deck)
+                self.assertIn(f"let held = v({cell}.stb)[0]", deck)
+                self.assertRegex(deck, rf"(?m)^\.save .*v\({re.escape(cell)}\.stb\)")
+
+    def test_read_access_checks_sixteen_column_cells_and_three_load_rows(self):
+        deck = gen_benches.access_bench()
+        self.assertEqual(deck.count("let lost_states = lost_states +"), 16 + 3 * 15)
+
+    def test_figures_wait_for_held_states(self):
+        for deck, figure in ((gen_benches.access_bench(), "t_access_ns"), (gen_benches.edges_bench(), "write_margin_ns"),
+                             (gen_benches.write_bench(), "fails"), (gen_benches.disturb_bench(), "dv_mv")):
+            control = deck[deck.index(".control"):]
+            self.assertLess(control.index('echo "lost_states'), control.index(f'echo "{figure} ='))
+
+    def test_written_cells_are_checked_before_their_measurement(self):
+        self.assertIn("meas tran held_st0 find v(xcol0.xcell6.st) at=8n", gen_benches.write_bench())
+        deck = gen_benches.disturb_bench()
+        for index, cell in enumerate(("xcol0.xcell0", "xcol1.xcell0")):
+            self.assertIn(f"meas tran held_stb{index} find v({cell}.stb) at=10n", deck)
+
+
 class Netlists(unittest.TestCase):
     def test_column_has_sixteen_cells_and_no_multiplier(self):
         column = gen_macro.column()

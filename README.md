@@ -26,49 +26,55 @@ macro has no trim.
 
 ## Results
 
-Every figure below is from a schematic simulation (no block is drawn yet) with the estimated wire
-loads, made by one `make check` run on a clean clone of the sources at revision c651bd3 (the
-circuits and benches of this revision are the same), in which `signoff run` ran each bench at the
-corners of its row. None comes from an extracted layout or from the model, which do not exist yet.
-An empty cell is a corner that the row does not run. The rows that are not met stand in
-`signoff/pending`.
+Every figure below is from one `make check` run on a clean clone of revision de77ff7, in which
+`signoff run` ran each bench at the corners of its row. The macro's rows are from schematic
+simulations with the estimated wire loads (16 fF per bitline, 20 fF per wordline). The bitcell is
+drawn (`layout/`), and the row cell_strike_50fc is from its extracted netlist. The drawn cell is not
+yet put back into the macro, because it raises supply_current to 264.4 uA at tt (run on a copy, see
+`signoff/pending`). No figure comes from the model, which does not exist yet. An empty cell is a
+corner that the row does not run, and the rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| read_access (ns) | at most 5 | 2.11 | 2.73 | 1.87 | 2.31 | 1.99 |
+| read_access (ns) | at most 5 | 2.11 | 2.74 | 1.87 | 2.31 | 1.99 |
 | write_2ns (cells left unwritten, worst of 30 mismatch samples) | 0 | 0 | 0 | 0 | 0 | 0 |
-| strike_50fc (flips) | 0 | 0 | 0 | 0 | 0 | 0 |
-| strike_100fc (flips, stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
-| strike_stuck_50fc (nodes left wrong, stretch) | 0 | 2 | 2 | 0 | 1 | 1 |
-| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 4.3 | 3.4 | 8.5 | 4.3 | 6.5 |
-| leak_hold0 (nA) | at most 10 at ff_hot | 0.004 | | 0.17 | | |
-| leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.010 | | | | |
-| supply_current (uA) | at most 250 at tt | 239.3 | | | | |
+| strike_50fc (flips, first and second strikes) | 0 | 0 | 0 | 0 | 0 | 0 |
+| cell_strike_50fc (flips, extracted cell) | 0 | 0 | 0 | 0 | 0 | 0 |
+| strike_100fc (flips, stretch) | 0 | 8 | 8 | 8 | 8 | 8 |
+| strike_stuck_50fc (nodes left wrong, stretch) | 0 | 2 | 3 | 0 | 1 | 1 |
+| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 1.1 | 1.1 | 8.2 | 1.6 | 15.8 |
+| leak_hold0 (nA) | at most 10 at ff_hot | | | 0.25 | | |
+| leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.013 | | | | |
+| supply_current (uA) | at most 250 at tt | 179.2 | | | | |
 | function_tt (bits wrong) | 0 | 0 | | | | |
 | patterns (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
-| hold_dc (mV, project row) | at most 100 | 136 | 807 | 3.4 | 27.6 | 287 |
-| hold_traffic (mV, project row) | at most 100 | | | 46 | 50 | |
-| edges_write, edges_read (ns, project rows) | at least 0 | | 1.54, 3.03 | 0.67, 1.32 | | |
+| hold_dc (mV, project row) | at most 100 | 70 | 876 | 16 | 44 | 19 |
+| hold_gmin (mV, project row) | at most 10 | 0.0001 | 0.37 | 0.0000001 | 0.000001 | 0.0000005 |
+| hold_traffic (mV, project row) | at most 100 | | | 78 | 54 | |
+| edges_write, edges_read (ns, project rows) | at least 0 | | 1.38, 3.07 | 0.62, 1.32 | | |
 | clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-That run took 2234 s of wall time for `make check` on eight cores. The rows model_agreement,
-bist_bench, bist_reset, flow_route, flow_setup and flow_hold have no bench yet, because the model
-and the self-test controller are not built, and stand in `signoff/pending` with every other open
-row.
+That run took 3129 s of wall time for `make check` on eight cores, and 14,013 s of ngspice time
+summed over 339 runs, above the 6,000 s budget (see `signoff/pending`). It ended in SIGNOFF PASS for
+the bitcell and SIGNOFF OPEN for the macro. The rows model_agreement, bist_bench, bist_reset, flow_route, flow_setup and flow_hold have
+no bench yet, because the model and the self-test controller are not built, and stand in
+`signoff/pending` with every other open row.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | whole macro at tt: each word written with its own value in two-port traffic, then read back; prints each read and the error count |
-| `make check` | the test command: regenerates the typed-out netlists and decks and checks them against the committed ones, runs the project's tests, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own wall time |
+| `make layout` | draws the bitcell and its 2 x 2 array in Magic (`layout/rcs_bitcell.tcl`) and writes their GDS to `build/gds/` |
+| `make check` | the test command: regenerates the typed-out netlists and decks and checks them against the committed ones, runs the project's tests, draws the bitcell, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints the ngspice time summed over every run (failing a run log that states none) and its own wall time |
 
 `.ci/run` calls `make check`.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice, the SKY130 PDK under `$PDK_ROOT`
-(sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. `signoff` is the project's
+The project needs the sign-off command `signoff`, ngspice, Magic, Netgen and KLayout (which
+`signoff` calls for DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT` (sky130A with
+sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. `signoff` is the project's
 sign-off: it runs the benches at the corners of the specification and holds each figure to its
 row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`.
@@ -77,9 +83,11 @@ stands in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | the five leaf blocks, one subcircuit each (`row_decoder.spice` is typed out by `scripts/gen_row_decoder.py`) |
+| `cells/` | the five leaf blocks, one subcircuit each (`row_decoder.spice` is typed out by `scripts/gen_row_decoder.py`), and the schematic of the bitcell's 2 x 2 array |
+| `layout/` | the Magic script that draws the bitcell and its array, and the script that plots the layout |
 | `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`) |
-| `benches/` | ngspice decks; function, patterns, supply, read_access, write_2ns, read_disturb and edges are typed out by `scripts/gen_benches.py` |
-| `signoff/` | the configuration, the locked limits it includes, and the pending list |
+| `benches/` | ngspice decks; function, patterns, supply, read_access, write_2ns, read_disturb and edges are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others are hand-written |
+| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the bitcell search (`search_bitcell.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
+| `signoff/` | the configurations of the macro (kind models) and of the drawn bitcell (kind analog), the locked limits they include, and the pending list |
 | `doc/` | reference manual: bitcell, design notes, review table |
-| `tests/` | tests of the generators |
+| `tests/` | tests of the generators and measurements, and the planted faults (`tests/faults/`) |
