@@ -190,9 +190,6 @@ def slice_top(columns, load_rows, control, read=True):
         else:
             lines.append("* read wordlines held low")
             lines += [f"Rrwl{word} rwl{word} low 1" for word in range(16)]
-    lines.append("* estimated wire, 16 cells of 6 um at 0.2 fF/um")
-    for word in range(16):
-        lines += [f"Cwwl{word} wwl{word} 0 20f", f"Cwwlb{word} wwlb{word} 0 20f", f"Crwl{word} rwl{word} 0 20f"]
     lines.append("* columns")
     for column, (data, wen, pchb, so) in enumerate(columns):
         lines.append(f"Xcol{column} {wordlines('wwl')} {wordlines('wwlb')} {wordlines('rwl')} {pchb} {data} {wen} {so} "

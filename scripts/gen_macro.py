@@ -26,11 +26,6 @@ def column():
         "Xprecharge PCHB RBL VDD VSS rbl_precharge",
         "Xdriver D WEN WBL WBLB VDD VSS write_driver",
         "Xsense RBL SO VDD VSS read_sense",
-        "",
-        "* estimated wire, 16 cells of 5 um at 0.2 fF/um",
-        "Cwbl WBL VSS 16f",
-        "Cwblb WBLB VSS 16f",
-        "Crbl RBL VSS 16f",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
@@ -51,13 +46,8 @@ def macro():
         f"Xwrite_decoder {bus('WAL', 4)} EN_W {wwl} {wwlb} VDD VSS row_decoder",
         f"Xread_decoder {bus('RAL', 4)} EN_R {rwl} {rwlb} VDD VSS row_decoder",
         "",
-        "* estimated wire, 16 cells of 6 um at 0.2 fF/um",
+        "* columns and output latches",
     ]
-    for word in range(WORDS):
-        lines.append(f"Cwwl{word} WWL{word} VSS 20f")
-        lines.append(f"Cwwlb{word} WWLB{word} VSS 20f")
-        lines.append(f"Crwl{word} RWL{word} VSS 20f")
-    lines += ["", "* columns and output latches"]
     for bit in range(BITS):
         lines.append(f"Xcolumn{bit} {wwl} {wwlb} {rwl} PCHB DL{bit} WEN SO{bit} VDD VSS rcs_column")
         lines.append(f"Xlatch{bit} SO{bit} OLG VSS VSS VDD VDD Q{bit} sky130_fd_sc_hd__dlxtp_1")
