@@ -1,82 +1,5 @@
 periphery: precharge, read sense and write driver of one column at 50 MHz
-
-* read stack of one cell
-.subckt read_stack RBL RWL Q VSS
-XMO RBL RWL MID VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.059 pd=1.42 ps=0.7
-XMI MID Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.059 as=0.122 pd=0.7 ps=1.42
-.ends
-
-* write access drains of one cell, storage nodes at the rail that leaks against the parked line
-.subckt wbl_tap LINE VDD VSS
-XMA LINE VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMB LINE VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends
-.subckt wblb_tap LINE VDD VSS
-XMA LINE VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMB LINE VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends
-
-* one read column, fifteen unselected cells holding 1
-.subckt read_column PCHB RWL Q RBL SO VDD VSS
-Xpre PCHB RBL VDD VSS rbl_precharge
-Xsense RBL SO VDD VSS read_sense
-Xlatch SO VDD VSS VSS VDD VDD LQ sky130_fd_sc_hd__dlxtp_1
-Cwire RBL VSS 16f
-Xcell RBL RWL Q VSS read_stack
-Xleak1 RBL VSS VDD VSS read_stack
-Xleak2 RBL VSS VDD VSS read_stack
-Xleak3 RBL VSS VDD VSS read_stack
-Xleak4 RBL VSS VDD VSS read_stack
-Xleak5 RBL VSS VDD VSS read_stack
-Xleak6 RBL VSS VDD VSS read_stack
-Xleak7 RBL VSS VDD VSS read_stack
-Xleak8 RBL VSS VDD VSS read_stack
-Xleak9 RBL VSS VDD VSS read_stack
-Xleak10 RBL VSS VDD VSS read_stack
-Xleak11 RBL VSS VDD VSS read_stack
-Xleak12 RBL VSS VDD VSS read_stack
-Xleak13 RBL VSS VDD VSS read_stack
-Xleak14 RBL VSS VDD VSS read_stack
-Xleak15 RBL VSS VDD VSS read_stack
-.ends
-
-* write bitlines of sixteen cells
-.subckt write_lines WBL WBLB VDD VSS
-Cwbl WBL VSS 16f
-Cwblb WBLB VSS 16f
-Xn1 WBL VDD VSS wbl_tap
-Xn2 WBL VDD VSS wbl_tap
-Xn3 WBL VDD VSS wbl_tap
-Xn4 WBL VDD VSS wbl_tap
-Xn5 WBL VDD VSS wbl_tap
-Xn6 WBL VDD VSS wbl_tap
-Xn7 WBL VDD VSS wbl_tap
-Xn8 WBL VDD VSS wbl_tap
-Xn9 WBL VDD VSS wbl_tap
-Xn10 WBL VDD VSS wbl_tap
-Xn11 WBL VDD VSS wbl_tap
-Xn12 WBL VDD VSS wbl_tap
-Xn13 WBL VDD VSS wbl_tap
-Xn14 WBL VDD VSS wbl_tap
-Xn15 WBL VDD VSS wbl_tap
-Xn16 WBL VDD VSS wbl_tap
-Xp1 WBLB VDD VSS wblb_tap
-Xp2 WBLB VDD VSS wblb_tap
-Xp3 WBLB VDD VSS wblb_tap
-Xp4 WBLB VDD VSS wblb_tap
-Xp5 WBLB VDD VSS wblb_tap
-Xp6 WBLB VDD VSS wblb_tap
-Xp7 WBLB VDD VSS wblb_tap
-Xp8 WBLB VDD VSS wblb_tap
-Xp9 WBLB VDD VSS wblb_tap
-Xp10 WBLB VDD VSS wblb_tap
-Xp11 WBLB VDD VSS wblb_tap
-Xp12 WBLB VDD VSS wblb_tap
-Xp13 WBLB VDD VSS wblb_tap
-Xp14 WBLB VDD VSS wblb_tap
-Xp15 WBLB VDD VSS wblb_tap
-Xp16 WBLB VDD VSS wblb_tap
-.ends
+.include $ROOT/macro/rcs_column.spice
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -95,15 +18,75 @@ Xbrwl rwl_in 0 0 vdrv vdrv rwl sky130_fd_sc_hd__buf_2
 Xbd d_in 0 0 vdrv vdrv d sky130_fd_sc_hd__buf_2
 Xbwen wen_in 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2
 
-* wordline wire, 16 cells x 6 um x 0.2 fF/um
-Crwl rwl 0 20f
+* two columns of drawn cells, word 0 read as 1 and as 0
+* The other words hold 1, so their read stacks leak the read bitline and their access devices leak
+* into the parked write bitlines. Write wordlines stay off, so the write of 1 only swings the lines.
+Xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb d wen so1 vdd 0 rcs_column
+Xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb d wen so0 vdd 0 rcs_column
+.ic v(xcol1.xcell0.st)={vdd} v(xcol1.xcell0.n1)={vdd} v(xcol1.xcell0.stb)=0 v(xcol1.xcell0.n2)=0
+.ic v(xcol1.xcell1.st)={vdd} v(xcol1.xcell1.n1)={vdd} v(xcol1.xcell1.stb)=0 v(xcol1.xcell1.n2)=0
+.ic v(xcol1.xcell2.st)={vdd} v(xcol1.xcell2.n1)={vdd} v(xcol1.xcell2.stb)=0 v(xcol1.xcell2.n2)=0
+.ic v(xcol1.xcell3.st)={vdd} v(xcol1.xcell3.n1)={vdd} v(xcol1.xcell3.stb)=0 v(xcol1.xcell3.n2)=0
+.ic v(xcol1.xcell4.st)={vdd} v(xcol1.xcell4.n1)={vdd} v(xcol1.xcell4.stb)=0 v(xcol1.xcell4.n2)=0
+.ic v(xcol1.xcell5.st)={vdd} v(xcol1.xcell5.n1)={vdd} v(xcol1.xcell5.stb)=0 v(xcol1.xcell5.n2)=0
+.ic v(xcol1.xcell6.st)={vdd} v(xcol1.xcell6.n1)={vdd} v(xcol1.xcell6.stb)=0 v(xcol1.xcell6.n2)=0
+.ic v(xcol1.xcell7.st)={vdd} v(xcol1.xcell7.n1)={vdd} v(xcol1.xcell7.stb)=0 v(xcol1.xcell7.n2)=0
+.ic v(xcol1.xcell8.st)={vdd} v(xcol1.xcell8.n1)={vdd} v(xcol1.xcell8.stb)=0 v(xcol1.xcell8.n2)=0
+.ic v(xcol1.xcell9.st)={vdd} v(xcol1.xcell9.n1)={vdd} v(xcol1.xcell9.stb)=0 v(xcol1.xcell9.n2)=0
+.ic v(xcol1.xcell10.st)={vdd} v(xcol1.xcell10.n1)={vdd} v(xcol1.xcell10.stb)=0 v(xcol1.xcell10.n2)=0
+.ic v(xcol1.xcell11.st)={vdd} v(xcol1.xcell11.n1)={vdd} v(xcol1.xcell11.stb)=0 v(xcol1.xcell11.n2)=0
+.ic v(xcol1.xcell12.st)={vdd} v(xcol1.xcell12.n1)={vdd} v(xcol1.xcell12.stb)=0 v(xcol1.xcell12.n2)=0
+.ic v(xcol1.xcell13.st)={vdd} v(xcol1.xcell13.n1)={vdd} v(xcol1.xcell13.stb)=0 v(xcol1.xcell13.n2)=0
+.ic v(xcol1.xcell14.st)={vdd} v(xcol1.xcell14.n1)={vdd} v(xcol1.xcell14.stb)=0 v(xcol1.xcell14.n2)=0
+.ic v(xcol1.xcell15.st)={vdd} v(xcol1.xcell15.n1)={vdd} v(xcol1.xcell15.stb)=0 v(xcol1.xcell15.n2)=0
+.ic v(xcol0.xcell0.st)=0 v(xcol0.xcell0.n1)=0 v(xcol0.xcell0.stb)={vdd} v(xcol0.xcell0.n2)={vdd}
+.ic v(xcol0.xcell1.st)={vdd} v(xcol0.xcell1.n1)={vdd} v(xcol0.xcell1.stb)=0 v(xcol0.xcell1.n2)=0
+.ic v(xcol0.xcell2.st)={vdd} v(xcol0.xcell2.n1)={vdd} v(xcol0.xcell2.stb)=0 v(xcol0.xcell2.n2)=0
+.ic v(xcol0.xcell3.st)={vdd} v(xcol0.xcell3.n1)={vdd} v(xcol0.xcell3.stb)=0 v(xcol0.xcell3.n2)=0
+.ic v(xcol0.xcell4.st)={vdd} v(xcol0.xcell4.n1)={vdd} v(xcol0.xcell4.stb)=0 v(xcol0.xcell4.n2)=0
+.ic v(xcol0.xcell5.st)={vdd} v(xcol0.xcell5.n1)={vdd} v(xcol0.xcell5.stb)=0 v(xcol0.xcell5.n2)=0
+.ic v(xcol0.xcell6.st)={vdd} v(xcol0.xcell6.n1)={vdd} v(xcol0.xcell6.stb)=0 v(xcol0.xcell6.n2)=0
+.ic v(xcol0.xcell7.st)={vdd} v(xcol0.xcell7.n1)={vdd} v(xcol0.xcell7.stb)=0 v(xcol0.xcell7.n2)=0
+.ic v(xcol0.xcell8.st)={vdd} v(xcol0.xcell8.n1)={vdd} v(xcol0.xcell8.stb)=0 v(xcol0.xcell8.n2)=0
+.ic v(xcol0.xcell9.st)={vdd} v(xcol0.xcell9.n1)={vdd} v(xcol0.xcell9.stb)=0 v(xcol0.xcell9.n2)=0
+.ic v(xcol0.xcell10.st)={vdd} v(xcol0.xcell10.n1)={vdd} v(xcol0.xcell10.stb)=0 v(xcol0.xcell10.n2)=0
+.ic v(xcol0.xcell11.st)={vdd} v(xcol0.xcell11.n1)={vdd} v(xcol0.xcell11.stb)=0 v(xcol0.xcell11.n2)=0
+.ic v(xcol0.xcell12.st)={vdd} v(xcol0.xcell12.n1)={vdd} v(xcol0.xcell12.stb)=0 v(xcol0.xcell12.n2)=0
+.ic v(xcol0.xcell13.st)={vdd} v(xcol0.xcell13.n1)={vdd} v(xcol0.xcell13.stb)=0 v(xcol0.xcell13.n2)=0
+.ic v(xcol0.xcell14.st)={vdd} v(xcol0.xcell14.n1)={vdd} v(xcol0.xcell14.stb)=0 v(xcol0.xcell14.n2)=0
+.ic v(xcol0.xcell15.st)={vdd} v(xcol0.xcell15.n1)={vdd} v(xcol0.xcell15.stb)=0 v(xcol0.xcell15.n2)=0
+Xlatch1 so1 vdd 0 0 vdd vdd lq1 sky130_fd_sc_hd__dlxtp_1
+Xlatch0 so0 vdd 0 0 vdd vdd lq0 sky130_fd_sc_hd__dlxtp_1
 
-* two columns on one wordline, reading 1 and 0
-Xcol1 pchb rwl vdd rbl1 so1 vdd 0 read_column
-Xcol0 pchb rwl 0 rbl0 so0 vdd 0 read_column
-
-Xwrite d wen wbl wblb vdd 0 write_driver
-Xlines wbl wblb vdd 0 write_lines
+* the other cells of the read wordline, holding zero with parked lines
+Xrow2 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow3 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow4 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow5 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow6 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow7 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow8 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow9 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow10 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow11 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow12 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow13 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow14 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+Xrow15 0 vdd 0 vdd rwl vdd vdd 0 rcs_bitcell
+.ic v(xrow2.st)=0 v(xrow2.n1)=0 v(xrow2.stb)={vdd} v(xrow2.n2)={vdd}
+.ic v(xrow3.st)=0 v(xrow3.n1)=0 v(xrow3.stb)={vdd} v(xrow3.n2)={vdd}
+.ic v(xrow4.st)=0 v(xrow4.n1)=0 v(xrow4.stb)={vdd} v(xrow4.n2)={vdd}
+.ic v(xrow5.st)=0 v(xrow5.n1)=0 v(xrow5.stb)={vdd} v(xrow5.n2)={vdd}
+.ic v(xrow6.st)=0 v(xrow6.n1)=0 v(xrow6.stb)={vdd} v(xrow6.n2)={vdd}
+.ic v(xrow7.st)=0 v(xrow7.n1)=0 v(xrow7.stb)={vdd} v(xrow7.n2)={vdd}
+.ic v(xrow8.st)=0 v(xrow8.n1)=0 v(xrow8.stb)={vdd} v(xrow8.n2)={vdd}
+.ic v(xrow9.st)=0 v(xrow9.n1)=0 v(xrow9.stb)={vdd} v(xrow9.n2)={vdd}
+.ic v(xrow10.st)=0 v(xrow10.n1)=0 v(xrow10.stb)={vdd} v(xrow10.n2)={vdd}
+.ic v(xrow11.st)=0 v(xrow11.n1)=0 v(xrow11.stb)={vdd} v(xrow11.n2)={vdd}
+.ic v(xrow12.st)=0 v(xrow12.n1)=0 v(xrow12.stb)={vdd} v(xrow12.n2)={vdd}
+.ic v(xrow13.st)=0 v(xrow13.n1)=0 v(xrow13.stb)={vdd} v(xrow13.n2)={vdd}
+.ic v(xrow14.st)=0 v(xrow14.n1)=0 v(xrow14.stb)={vdd} v(xrow14.n2)={vdd}
+.ic v(xrow15.st)=0 v(xrow15.n1)=0 v(xrow15.stb)={vdd} v(xrow15.n2)={vdd}
 
 * spare sense stage for its trip point
 * The ramp goes down and back up and the two crossings are averaged, so the lag of the stage,
@@ -113,37 +96,96 @@ Vramp rtrip 0 pwl(0 {0.9*vdd} 1n {0.9*vdd} 21n {0.3*vdd} 41n {0.9*vdd})
 
 .tran 5p 42n
 
+.control
+set num_threads=1
+run
+let top = 0
+let top = v(vdd)[0]
+let half = top / 2
+
+* stored states before the first read and at the end
+* Cells start from .ic and settle, and any cell whose ST or STB is off its rail by more than a
+* tenth of VDD stops the figures, because an operating point can lose the states.
+let before = (time le 9e-9)
+let after = (time ge 41e-9)
+let lost_states = 0
+foreach column 0 1
+foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+let stored = top
+if ($column eq 0) * ($word eq 0)
+let stored = 0
+end
+let st = v(xcol{$column}.xcell{$word}.st)
+let stb = v(xcol{$column}.xcell{$word}.stb)
+let off = (vecmax(before * abs(st - stored)) gt 0.1 * top) + (vecmax(before * abs(stb - top + stored)) gt 0.1 * top)
+let off = off + (vecmax(after * abs(st - stored)) gt 0.1 * top) + (vecmax(after * abs(stb - top + stored)) gt 0.1 * top)
+let lost_states = lost_states + (off gt 0)
+end
+end
+echo "lost_states = $&lost_states"
+
 * trip point
-.meas tran vtrip_down find v(rtrip) when v(xtrip.sx)='vdd/2' rise=1
-.meas tran vtrip_up find v(rtrip) when v(xtrip.sx)='vdd/2' fall=1
-.meas tran vtrip param='(vtrip_down+vtrip_up)/2'
+let vtrip_down = -1e30
+meas tran vtrip_down find v(rtrip) when v(xtrip.sx)=half rise=1
+let vtrip_up = -1e30
+meas tran vtrip_up find v(rtrip) when v(xtrip.sx)=half fall=1
+let vtrip = (vtrip_down + vtrip_up) / 2
 
 * precharge of the column read as 1 in the first cycle
-.meas tran t_pre trig v(pchb) val='vdd/2' fall=2 targ v(rbl1) val='vdd-0.05' rise=1 td=20n
-.meas tran t_pre_ns param='t_pre*1e9'
+let near_top = top - 0.05
+let t_pre = -1e30
+meas tran t_pre trig v(pchb) val=half fall=2 targ v(xcol1.rbl) val=near_top rise=1 td=20n
+let t_pre_ns = t_pre * 1e9
 
 * read of 1 in the second cycle
-.meas tran t_read1 trig v(rwl) val='vdd/2' rise=2 targ v(so1) val='vdd/2' rise=2
-.meas tran t_read1_ns param='t_read1*1e9'
+let t_read1 = -1e30
+meas tran t_read1 trig v(rwl) val=half rise=2 targ v(so1) val=half rise=2
+let t_read1_ns = t_read1 * 1e9
 
 * read of 0, both access phases
-.meas tran rbl0_min1 min v(rbl0) from=9n to=21n
-.meas tran rbl0_min2 min v(rbl0) from=29n to=41n
-.meas tran rbl_margin0_mv param='(min(rbl0_min1,rbl0_min2)-vtrip)*1e3'
+let rbl0_min1 = -1e30
+meas tran rbl0_min1 min v(xcol0.rbl) from=9n to=21n
+let rbl0_min2 = -1e30
+meas tran rbl0_min2 min v(xcol0.rbl) from=29n to=41n
+let rbl0_min = (rbl0_min1 lt rbl0_min2) * rbl0_min1 + (rbl0_min1 ge rbl0_min2) * rbl0_min2
+let rbl_margin0_mv = (rbl0_min - vtrip) * 1e3
 
 * write of 1
-.meas tran t_wen when v(wen)='vdd/2' rise=1
-.meas tran t_wbl when v(wbl)='0.9*vdd' rise=1
-.meas tran t_wblb when v(wblb)='0.1*vdd' fall=1
-.meas tran t_write_ns param='(max(t_wbl,t_wblb)-t_wen)*1e9'
+let line_high = 0.9 * top
+let line_low = 0.1 * top
+let t_wen = -1e30
+meas tran t_wen when v(wen)=half rise=1
+let t_wbl = -1e30
+meas tran t_wbl when v(xcol1.wbl)=line_high rise=1
+let t_wblb = -1e30
+meas tran t_wblb when v(xcol1.wblb)=line_low fall=1
+let t_write_ns = ((t_wbl gt t_wblb) * t_wbl + (t_wbl le t_wblb) * t_wblb - t_wen) * 1e9
 
 * parked with data 0, with data 1, and after the write
-.meas tran wbl_data0 find v(wbl) at=2.5n
-.meas tran wblb_data0 find v(wblb) at=2.5n
-.meas tran wbl_data1 find v(wbl) at=7.5n
-.meas tran wblb_data1 find v(wblb) at=7.5n
-.meas tran wbl_after find v(wbl) at=19.5n
-.meas tran wblb_after find v(wblb) at=19.5n
-.meas tran wbl_park_ok param='(max(wbl_data0,wbl_data1,wbl_after)<0.1)*(min(wblb_data0,wblb_data1,wblb_after)>vdd-0.1)'
+let wbl_data0 = -1e30
+meas tran wbl_data0 find v(xcol1.wbl) at=2.5n
+let wblb_data0 = -1e30
+meas tran wblb_data0 find v(xcol1.wblb) at=2.5n
+let wbl_data1 = -1e30
+meas tran wbl_data1 find v(xcol1.wbl) at=7.5n
+let wblb_data1 = -1e30
+meas tran wblb_data1 find v(xcol1.wblb) at=7.5n
+let wbl_after = -1e30
+meas tran wbl_after find v(xcol1.wbl) at=19.5n
+let wblb_after = -1e30
+meas tran wblb_after find v(xcol1.wblb) at=19.5n
+let wbl_park_ok = (wbl_data0 lt 0.1) * (wbl_data1 lt 0.1) * (wbl_after lt 0.1) * (wblb_data0 gt top - 0.1) * (wblb_data1 gt top - 0.1) * (wblb_after gt top - 0.1)
+
+let missing = (top le 0) + (vtrip_down lt -1e29) + (vtrip_up lt -1e29) + (t_pre lt -1e29) + (t_read1 lt -1e29) + (rbl0_min1 lt -1e29) + (rbl0_min2 lt -1e29) + (t_wen lt -1e29) + (t_wbl lt -1e29) + (t_wblb lt -1e29) + (wbl_data0 lt -1e29) + (wblb_data0 lt -1e29) + (wbl_data1 lt -1e29) + (wblb_data1 lt -1e29) + (wbl_after lt -1e29) + (wblb_after lt -1e29)
+if (lost_states eq 0) * (missing eq 0)
+echo "vtrip = $&vtrip"
+echo "t_pre_ns = $&t_pre_ns"
+echo "t_read1_ns = $&t_read1_ns"
+echo "rbl_margin0_mv = $&rbl_margin0_mv"
+echo "t_write_ns = $&t_write_ns"
+echo "wbl_park_ok = $&wbl_park_ok"
+end
+rusage all
+.endc
 
 .end

@@ -173,7 +173,7 @@ def wordlines(prefix):
     return " ".join(f"{prefix}{word}" for word in range(16))
 
 
-def slice_top(columns, load_rows, control, read=True):
+def slice_top(columns, load_rows, control, read=True, directive=".nodeset"):
     """One or more columns under real decoders, with 15 load cells on each row in load_rows."""
     lines = ["", "* decoders"]
     if control:
@@ -199,16 +199,16 @@ def slice_top(columns, load_rows, control, read=True):
         for column in range(15):
             name = f"Xload{word}_{column}"
             lines.append(f"{name} wwl{word} wwlb{word} low high rwl{word} vdd vdd 0 rcs_bitcell")
-            lines.append(f".nodeset v({name.lower()}.st)=0 v({name.lower()}.n1)=0 v({name.lower()}.stb)={{vdd}} "
+            lines.append(f"{directive} v({name.lower()}.st)=0 v({name.lower()}.n1)=0 v({name.lower()}.stb)={{vdd}} "
                          f"v({name.lower()}.n2)={{vdd}}")
     return lines
 
 
-def nodeset_column(column, values):
+def preset_column(column, values, directive=".nodeset"):
     lines = []
     for cell, bit in column_cells(column, values):
         high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        lines.append(f".nodeset v({cell}.st)={high} v({cell}.n1)={high} v({cell}.stb)={low} v({cell}.n2)={low}")
+        lines.append(f"{directive} v({cell}.st)={high} v({cell}.n1)={high} v({cell}.stb)={low} v({cell}.n2)={low}")
     return lines
 
 
@@ -314,7 +314,7 @@ def write_bench():
     lines += driven("d0", [(0.0, "0"), (8.0, "0"), (8.1, "{vdd}"), (28.0, "{vdd}"), (28.1, "0")])
     lines += level("pchb", 0)
     lines += slice_top([("d0", "wen", "pchb", "so")], [6], control=False, read=False)
-    lines += nodeset_column(0, [0] * 16)
+    lines += preset_column(0, [0] * 16)
     cell = "xcol0.xcell6"
     lines += ["", ".option gmin=1e-15 klu",
               f".save v(wwl6) v({cell}.st) v({cell}.stb) v({cell}.n1) v({cell}.n2) v(vdd)",
@@ -364,7 +364,7 @@ def disturb_bench():
     lines += driven("data0", [(0.0, "0"), (8.0, "0"), (8.1, "{vdd}")])
     lines += driven("data1", [(0.0, "{vdd}"), (8.0, "{vdd}"), (8.1, "0")])
     lines += slice_top([("data0", "wen", "pchb", "so0"), ("data1", "wen", "pchb", "so1")], [], control=False)
-    lines += nodeset_column(0, [0] * 16) + nodeset_column(1, [1] * 16)
+    lines += preset_column(0, [0] * 16) + preset_column(1, [1] * 16)
     lines += ["", ".option gmin=1e-15 klu", ".save " + " ".join(
         f"v(xcol{c}.xcell0.{n})" for c in (0, 1) for n in ("st", "stb", "n1", "n2")) + " v(so0) v(so1) v(vdd)",
               ".tran 50p 24n"]
@@ -378,11 +378,12 @@ def control_cycles(stream):
     return [line for line in lines if not line.startswith(unused)]
 
 
-def access_measure(cells, fall0, fall1):
-    """A read of 0 in the access phase after fall0 and a read of 1 after fall1 (ns), with RA0 rising before fall1."""
+def access_measure(cells, settled, fall0, fall1):
+    """Stored states checked at settled, a read of 0 in the access phase after fall0 and a read of 1 after fall1 (ns),
+    with RA0 rising before fall1."""
     end0 = fall0 + PERIOD / 2
     end1 = fall1 + PERIOD / 2
-    lines = supply_level() + held_states(cells)
+    lines = supply_level() + held_states(cells, time=settled)
     lines += guarded("q_read0", f"find v(q) at={end0 - 0.2:.3f}n") + guarded("q_read1", f"find v(q) at={end1 - 0.2:.3f}n")
     lines += guarded("rbl_min0", f"min v(xcol0.rbl) from={fall0:.3f}n to={end0:.3f}n")
     lines += guarded("address", f"when v(ra0)=half rise=1 from={fall1 - 3:.3f}n to={fall1:.3f}n")
@@ -427,18 +428,20 @@ def access_bench():
     lines += timed
     loads = [0, 1, 2]
     stored = [0] + [1] * 15
-    lines += slice_top([("dl0", "wen", "pchb", "so")], loads, control=True)
-    lines += nodeset_column(0, stored)
+    # An operating point reached by gmin stepping drops .nodeset values (every cell at ff, 1.98 V, -40 C), so
+    # the cells are held by .ic through the operating point and checked after they have settled.
+    lines += slice_top([("dl0", "wen", "pchb", "so")], loads, control=True, directive=".ic")
+    lines += preset_column(0, stored, directive=".ic")
     lines += ["Xlatch so olg 0 0 vdd vdd q sky130_fd_sc_hd__dlxtp_1",
               "Xcapture clk q 0 0 vdrv vdrv captured sky130_fd_sc_hd__dfxtp_1"]
     count = len(stream.cycles)
     fall0 = (count - 2) * PERIOD + PERIOD / 2
     fall1 = (count - 1) * PERIOD + PERIOD / 2
     cells = column_cells(0, stored) + load_cells(loads)
-    # KLU reaches this operating point only by gmin stepping, which loses the stored states
+    # KLU reaches this operating point only by gmin stepping
     lines += ["", ".option gmin=1e-15", ".save v(q) v(ra0) v(xcol0.rbl) v(vdd) v(so) " + probes(cells),
               f".tran 50p {count * PERIOD:.1f}n"]
-    lines += control(access_measure(cells, fall0, fall1))
+    lines += control(access_measure(cells, PERIOD / 2 - 1, fall0, fall1))
     return "\n".join(lines) + "\n"
 
 

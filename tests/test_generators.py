@@ -65,13 +65,23 @@ class Streams(unittest.TestCase):
 
 class HeldStates(unittest.TestCase):
     def test_every_nodeset_cell_is_checked_at_the_operating_point(self):
-        for deck in (gen_benches.access_bench(), gen_benches.edges_bench()):
-            cells = re.findall(r"^\.nodeset v\((\S+)\.st\)", deck, re.M)
-            self.assertGreater(len(cells), 0)
-            for cell in cells:
-                self.assertIn(f"let held = v({cell}.st)[0]", deck)
-                self.assertIn(f"let held = v({cell}.stb)[0]", deck)
-                self.assertRegex(deck, rf"(?m)^\.save .*v\({re.escape(cell)}\.stb\)")
+        deck = gen_benches.edges_bench()
+        cells = re.findall(r"^\.nodeset v\((\S+)\.st\)", deck, re.M)
+        self.assertGreater(len(cells), 0)
+        for cell in cells:
+            self.assertIn(f"let held = v({cell}.st)[0]", deck)
+            self.assertIn(f"let held = v({cell}.stb)[0]", deck)
+            self.assertRegex(deck, rf"(?m)^\.save .*v\({re.escape(cell)}\.stb\)")
+
+    def test_read_access_holds_every_cell_by_ic_and_checks_it_after_settling(self):
+        deck = gen_benches.access_bench()
+        self.assertNotIn(".nodeset", deck)
+        cells = re.findall(r"^\.ic v\((\S+)\.st\)", deck, re.M)
+        self.assertEqual(len(cells), 16 + 3 * 15)
+        for cell in cells:
+            self.assertRegex(deck, rf"(?m)^meas tran held_st\d+ find v\({re.escape(cell)}\.st\) at=9n$")
+            self.assertRegex(deck, rf"(?m)^meas tran held_stb\d+ find v\({re.escape(cell)}\.stb\) at=9n$")
+            self.assertRegex(deck, rf"(?m)^\.save .*v\({re.escape(cell)}\.stb\)")
 
     def test_read_access_checks_sixteen_column_cells_and_three_load_rows(self):
         deck = gen_benches.access_bench()

@@ -243,7 +243,7 @@ class ReadDisturb(unittest.TestCase):
 
 class ReadAccess(unittest.TestCase):
     cells = [("xcol0.xcell0", 0), ("xcol0.xcell1", 1), ("xload0_0", 0)]
-    fall0, fall1 = 50.0, 70.0
+    settled, fall0, fall1 = 9.0, 50.0, 70.0
 
     def nodes(self, q=None, address=68.9, held=None):
         held = held or {}
@@ -256,7 +256,7 @@ class ReadAccess(unittest.TestCase):
         return nodes
 
     def run_case(self, **options):
-        measure = gen_benches.access_measure(self.cells, self.fall0, self.fall1)
+        measure = gen_benches.access_measure(self.cells, self.settled, self.fall0, self.fall1)
         return run_deck(measure_deck(self.nodes(**options), 80, measure))
 
     def test_known_access_time(self):
@@ -287,6 +287,14 @@ class ReadAccess(unittest.TestCase):
         self.assertEqual(figures["lost_states"], 2)
         self.assertNotIn("t_access_ns", figures)
 
+    def test_state_lost_while_settling_is_counted(self):
+        nodes = self.nodes()
+        nodes["xcol0.xcell1.st"] = [(0, 1.8), (4.0, 1.8), (6.0, 0.38)]
+        measure = gen_benches.access_measure(self.cells, self.settled, self.fall0, self.fall1)
+        figures, _ = run_deck(measure_deck(nodes, 80, measure))
+        self.assertEqual(figures["lost_states"], 1)
+        self.assertNotIn("t_access_ns", figures)
+
     def test_state_off_by_less_than_a_tenth_of_vdd_is_held(self):
         figures, _ = self.run_case(held={"xcol0.xcell1.st": 1.65, "xload0_0.st": 0.17})
         self.assertEqual(figures["lost_states"], 0)
@@ -295,7 +303,7 @@ class ReadAccess(unittest.TestCase):
     def test_missing_cell_node_counts_as_lost(self):
         nodes = self.nodes()
         del nodes["xload0_0.st"]
-        measure = gen_benches.access_measure(self.cells, self.fall0, self.fall1)
+        measure = gen_benches.access_measure(self.cells, self.settled, self.fall0, self.fall1)
         figures, _ = run_deck(measure_deck(nodes, 80, measure))
         self.assertEqual(figures["lost_states"], 1)
         self.assertNotIn("t_access_ns", figures)
@@ -303,7 +311,7 @@ class ReadAccess(unittest.TestCase):
     def test_missing_address_prints_no_time(self):
         nodes = self.nodes()
         del nodes["ra0"]
-        measure = gen_benches.access_measure(self.cells, self.fall0, self.fall1)
+        measure = gen_benches.access_measure(self.cells, self.settled, self.fall0, self.fall1)
         figures, _ = run_deck(measure_deck(nodes, 80, measure))
         self.assertNotIn("t_access_ns", figures)
 
