@@ -163,6 +163,12 @@ Benches
 * KLU loses the same states at tt. With ``.option klu`` read_access reached its operating point by
   gmin stepping, 43 of its 61 cells lost their states, and the read of 1 failed (``signoff sim
   read_access --corner tt`` on a copy). read_access and edges keep the default solver.
+* read_access now holds its 61 cells with .ic, which binds them through every step of the operating
+  point, and checks their states 9 ns into the run, before the first CLK fall. At ff, 1.98 V, -40 C
+  the operating point still needs dynamic gmin stepping, and lost_states is 0 with t_access_ns
+  2.008 ns. t_access_ns is 2.367 ns at tt and 3.171 ns at ss_cold, as with .nodeset (``signoff
+  sim read_access`` at revision 0d61df6 against revision 1c7b6b7). lost_states is 0 at the five
+  corners and at the seven crossings.
 
 Run time
 ~~~~~~~~
@@ -286,6 +292,14 @@ Periphery
   also takes the latched write enable (or3b), so it stays idle in cycles without a write.
   supply_current is 239.3 uA at tt in the CI run of revision c651bd3, and write_2ns leaves no cell
   unwritten in 30 samples at each corner.
+* The periphery bench loaded its read bitline with bare read stacks and 16 fF of estimated wire,
+  and its write bitlines with single access devices and 16 fF each. It now reads two columns of
+  drawn cells (``macro/rcs_column.spice``), and the other cells of the read wordline hang on RWL.
+  At tt the precharge took 0.930 ns instead of 0.515 ns, the read of one 0.651 ns instead of
+  0.372 ns and the write of one 0.516 ns instead of 0.249 ns. The margin of the read of zero fell
+  from 799 mV to 682 mV, because the write bitlines park during the first read and couple into the
+  read bitline through the cells. At ss_cold the precharge takes 1.33 ns, well inside the
+  precharge phase. These are from ``signoff sim periphery`` at revisions 1c7b6b7 and 0d61df6.
 
 Row decoder
 -----------
@@ -297,6 +311,14 @@ Row decoder
   ss_cold. The EN device was narrowed and the address devices widened, and EN then rose in 0.48 ns
   in a development run. The committed decoder bench drives EN from a buffer and does not print
   its edge.
+* The decoder bench loaded the two selected wordlines with gate stand-ins of an earlier cell (two
+  0.6 um nfets on WL and two 0.6 um pfets on WLB) and every wordline with 20 fF of estimated wire.
+  The drawn cell puts 3 um of lvt gate on WWL and 1.42 um of p gate on WWLB. With 16 drawn cells on
+  each selected wordline, EN to WL took 0.237 ns instead of 0.176 ns at tt, and the WL to WLB skew
+  fell from 37.2 ps to 6.9 ps rising and from 28.1 ps to 5.8 ps falling (``signoff sim decoder``
+  at revisions 1c7b6b7 and 0d61df6). The other 14 wordlines are left bare, and their largest
+  glitch moved from 0.729 mV to 0.733 mV. All 16 rows of cells make the bench a whole array, which
+  held 3 GB in ngspice and had not finished within the bench's 5 minutes at tt.
 
 Control
 -------

@@ -143,7 +143,7 @@ are from the schematic unless they say otherwise, and name their run.
      - At ff, 1.98 V, -40 C an operating point reached by gmin stepping lost the stored states, and read_access, leakage, strike and hold printed figures from them.
      - high
      - The strike and traffic benches write their cells and check every storage node before they measure. Hold forces the floating nodes and checks the driven ones, leakage checks all four nodes at its operating point, and the slice benches count lost states and print no figure with one.
-     - read_access at ff, 1.98 V, -40 C (``signoff sim read_access --corner ff_hot --at temp=-40``, revision 3955bb8): lost_states 61 of 61 and no t_access_ns, so the row fails there instead of printing a figure. The slice benches still set their cells with .nodeset, and this case stands in ``signoff/pending``.
+     - read_access at ff, 1.98 V, -40 C (``signoff sim read_access --corner ff_hot --at temp=-40``, revision 3955bb8): lost_states 61 of 61 and no t_access_ns, so the row failed there instead of printing a figure. read_access now holds its cells with .ic through the operating point and checks them 9 ns later. At the same crossing it prints lost_states 0 and t_access_ns 2.008 (revision 0d61df6, listed under the crossings below).
    * - C5
      - The levels of the floating nodes at -40 C were set by gmin.
      - high
@@ -239,5 +239,405 @@ No crossing flips the cell at 50 fC or leaves it unwritten. At -40 C the floatin
 row hold_dc. N1 is lifted by the gate-induced drain leakage of XP3. At sf, 1.62 V, -40 C, N2 is pulled
 down by the off current of XN3, 0.53 fA against 0.007 fA from XA4 with N2 0.2 V below VDD (a direct
 operating point of the search's level deck, on a copy). These stand in
-``signoff/pending`` under crossings. The decoder, periphery and control benches have not been run at the
-crossings.
+``signoff/pending`` under crossings. The decoder, periphery and control benches were not part of these
+runs. They were run later, with the decoder and periphery loaded by the drawn cell, and the next section
+lists them.
+
+Crossings of the decoder, periphery and control
+-----------------------------------------------
+
+The decoder, periphery and control benches, the shortest bench of each block, were run once outside CI
+at the seven crossings with ``signoff sim scripts/crossings.toml decoder --corner ss_hot_low,...`` (and
+likewise periphery and control) at revision 0d61df6. read_access was run at the same crossings. The
+blocks are schematics, and the cells that load the decoder, the periphery and the read access path are
+the drawn cell, extracted with its capacitance.
+
+No row of the specification judges the decoder and periphery figures, so their runs pass when the block
+works: every stored state held (lost_states 0), every figure printed, the read of zero above the sense
+trip, and the write bitlines parked. The control passes with enable_errors 0 and the row clock_stop met,
+and read_access with its row. Every run passed, so no crossing became a row or a listed miss. ss with
+low RC gave the figures of ss_cold within 0.1 % for the decoder, the periphery and read_access.
+
+.. list-table:: Decoder at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.62 V, 125 C
+     - ff, 1.62 V, 125 C
+     - ff, 1.98 V, -40 C
+     - sf, 1.62 V, -40 C
+     - fs, 1.62 V, -40 C
+     - ss, 1.62 V, -40 C, low RC
+     - ff, 1.98 V, 125 C, high RC
+   * - lost_states
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - t_en_wl_ns
+     - 0.335
+     - 0.254
+     - 0.172
+     - 0.339
+     - 0.289
+     - 0.374
+     - 0.187
+   * - t_wl_off_ns
+     - 0.453
+     - 0.341
+     - 0.248
+     - 0.379
+     - 0.366
+     - 0.429
+     - 0.281
+   * - t_wl_wlb_skew_ps
+     - 7.8
+     - 8.7
+     - 8.2
+     - 54.6
+     - 6.8
+     - 38.0
+     - 6.9
+   * - t_skew_fall_ps
+     - 14.1
+     - 15.9
+     - 6.3
+     - 22.7
+     - 0.6
+     - 20.8
+     - 16.6
+   * - v_unsel_max_mv
+     - 0.93
+     - 1.53
+     - 0.57
+     - 0.30
+     - 0.60
+     - 0.45
+     - 3.02
+   * - result
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+
+.. list-table:: Periphery at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.62 V, 125 C
+     - ff, 1.62 V, 125 C
+     - ff, 1.98 V, -40 C
+     - sf, 1.62 V, -40 C
+     - fs, 1.62 V, -40 C
+     - ss, 1.62 V, -40 C, low RC
+     - ff, 1.98 V, 125 C, high RC
+   * - lost_states
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vtrip
+     - 0.973
+     - 1.055
+     - 1.074
+     - 0.719
+     - 0.862
+     - 0.775
+     - 1.327
+   * - t_pre_ns
+     - 1.162
+     - 0.896
+     - 0.797
+     - 1.349
+     - 0.988
+     - 1.327
+     - 0.766
+   * - t_read1_ns
+     - 1.058
+     - 0.580
+     - 0.435
+     - 0.790
+     - 0.887
+     - 1.132
+     - 0.433
+   * - rbl_margin0_mv
+     - 563.8
+     - 484.1
+     - 752.9
+     - 719.8
+     - 633.6
+     - 679.5
+     - 563.0
+   * - t_write_ns
+     - 0.694
+     - 0.525
+     - 0.407
+     - 0.727
+     - 0.583
+     - 0.764
+     - 0.418
+   * - wbl_park_ok
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - result
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+
+.. list-table:: Control at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.62 V, 125 C
+     - ff, 1.62 V, 125 C
+     - ff, 1.98 V, -40 C
+     - sf, 1.62 V, -40 C
+     - fs, 1.62 V, -40 C
+     - ss, 1.62 V, -40 C, low RC
+     - ff, 1.98 V, 125 C, high RC
+   * - t_clkd_ns
+     - 2.888
+     - 2.125
+     - 1.362
+     - 3.134
+     - 2.400
+     - 3.290
+     - 1.490
+   * - t_wp_ns
+     - 5.954
+     - 4.262
+     - 2.690
+     - 5.969
+     - 4.675
+     - 6.405
+     - 3.092
+   * - t_wen_after_wp_ns
+     - 1.639
+     - 1.230
+     - 0.778
+     - 1.620
+     - 1.340
+     - 1.776
+     - 0.904
+   * - t_pchb_after_clkd_ns
+     - 0.304
+     - 0.219
+     - 0.144
+     - 0.266
+     - 0.250
+     - 0.315
+     - 0.163
+   * - t_recover_ns
+     - 4.903
+     - 3.606
+     - 2.311
+     - 5.278
+     - 4.074
+     - 5.568
+     - 2.540
+   * - t_en_r_ns
+     - 0.291
+     - 0.218
+     - 0.164
+     - 0.313
+     - 0.229
+     - 0.326
+     - 0.176
+   * - t_olg_ns
+     - 0.272
+     - 0.202
+     - 0.150
+     - 0.289
+     - 0.216
+     - 0.306
+     - 0.162
+   * - t_pchb_off_ns
+     - 0.287
+     - 0.216
+     - 0.163
+     - 0.327
+     - 0.236
+     - 0.342
+     - 0.171
+   * - t_en_w_ns
+     - 0.479
+     - 0.335
+     - 0.247
+     - 0.480
+     - 0.368
+     - 0.511
+     - 0.265
+   * - t_wen_ns
+     - 0.415
+     - 0.304
+     - 0.218
+     - 0.436
+     - 0.329
+     - 0.464
+     - 0.237
+   * - t_pchb_after_enr_ns
+     - 2.990
+     - 2.192
+     - 1.406
+     - 3.218
+     - 2.480
+     - 3.390
+     - 1.535
+   * - t_pchb_after_olg_ns
+     - 2.997
+     - 2.199
+     - 1.409
+     - 3.223
+     - 2.485
+     - 3.395
+     - 1.541
+   * - t_pchb_rise_edge_ns
+     - 0.187
+     - 0.150
+     - 0.123
+     - 0.249
+     - 0.153
+     - 0.237
+     - 0.123
+   * - t_pchb_fall_edge_ns
+     - 0.109
+     - 0.082
+     - 0.056
+     - 0.079
+     - 0.082
+     - 0.092
+     - 0.070
+   * - t_wen_rise_edge_ns
+     - 0.290
+     - 0.230
+     - 0.186
+     - 0.375
+     - 0.233
+     - 0.357
+     - 0.188
+   * - t_wen_fall_edge_ns
+     - 0.147
+     - 0.107
+     - 0.073
+     - 0.101
+     - 0.108
+     - 0.118
+     - 0.091
+   * - wen_low_when_stopped
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - enable_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - t_dq_ns
+     - 0.366
+     - 0.238
+     - 0.173
+     - 0.429
+     - 0.269
+     - 0.430
+     - 0.178
+   * - t_su_ns
+     - -0.033
+     - 0.022
+     - 0.005
+     - 0.070
+     - -0.043
+     - 0.000
+     - 0.005
+   * - t_hold_ns
+     - 0.215
+     - 0.154
+     - 0.110
+     - 0.217
+     - 0.160
+     - 0.219
+     - 0.163
+   * - result
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+
+.. list-table:: read_access at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.62 V, 125 C
+     - ff, 1.62 V, 125 C
+     - ff, 1.98 V, -40 C
+     - sf, 1.62 V, -40 C
+     - fs, 1.62 V, -40 C
+     - ss, 1.62 V, -40 C, low RC
+     - ff, 1.98 V, 125 C, high RC
+   * - lost_states
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - read_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rbl_low0_v
+     - 1.620
+     - 1.619
+     - 1.980
+     - 1.620
+     - 1.620
+     - 1.618
+     - 1.980
+   * - t_access_ns
+     - 3.018
+     - 2.322
+     - 2.008
+     - 2.854
+     - 2.684
+     - 3.171
+     - 2.035
+   * - result
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
