@@ -75,7 +75,7 @@ Xdut clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ral0 ral1 ral2 ral3 wal0 wal1 wal2 wal3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ en_r en_w wen pchb olg vdd 0 rcs_control
++ en_r en_w wen eqe pchb olg vdd 0 rcs_control
 
 * decoder enables, 16 nand3 inputs each and 80 um of wire at 0.2 fF/um
 Xread_load0 en_r vdd vdd 0 0 vdd vdd read_nand0 sky130_fd_sc_hd__nand3_1
@@ -132,8 +132,9 @@ Xolg_load14 0 olg 0 0 vdd vdd olg_q14 sky130_fd_sc_hd__dlxtp_1
 Xolg_load15 0 olg 0 0 vdd vdd olg_q15 sky130_fd_sc_hd__dlxtp_1
 Colg_wire olg 0 19f
 
-* write drivers 16 x 2 fF, precharge gates 16 x 3 fF, each with 96 um of wire
-Cwen wen 0 51f
+* write drivers 16 x 5 fF on each enable, precharge gates 16 x 3 fF, each with 96 um of wire
+Cwen wen 0 99f
+Ceqe eqe 0 99f
 Cpchb pchb 0 67f
 
 * predecoder inputs, 3 gates at 1.3 fF and 2 fF of wire

@@ -10,7 +10,7 @@ Xhigh low 0 0 vdrv vdrv high sky130_fd_sc_hd__inv_2
 Xwwl low 0 0 vdrv vdrv wwl0 sky130_fd_sc_hd__buf_4
 Xwwlb low 0 0 vdrv vdrv wwlb0 sky130_fd_sc_hd__inv_4
 Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4
-Xwd0 low low wbl0 wblb0 vdd 0 write_driver
+Xwd0 low low low wbl0 wblb0 vdd 0 write_driver
 Xpc0 low rbl0 vdd 0 rbl_precharge
 * the 15 other cells of the column: wire of the extracted cell, 3.5 fF on each write line and 2.6 fF on rbl
 Cwbl0 wbl0 0 53f

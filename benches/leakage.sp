@@ -9,8 +9,8 @@ Xwdec low low low low low wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl1
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 vdd 0 row_decoder
 Xrdec low low low low low rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 vdd 0 row_decoder
-Xwd0 low low wbl0 wblb0 vdd 0 write_driver
-Xwd1 low low wbl1 wblb1 vdd 0 write_driver
+Xwd0 low low low wbl0 wblb0 vdd 0 write_driver
+Xwd1 low low low wbl1 wblb1 vdd 0 write_driver
 Xpc0 low rbl0 vdd 0 rbl_precharge
 Xpc1 low rbl1 vdd 0 rbl_precharge
 

@@ -17,12 +17,14 @@ Xbpchb pchb_in 0 0 vdrv vdrv pchb sky130_fd_sc_hd__buf_2
 Xbrwl rwl_in 0 0 vdrv vdrv rwl sky130_fd_sc_hd__buf_2
 Xbd d_in 0 0 vdrv vdrv d sky130_fd_sc_hd__buf_2
 Xbwen wen_in 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2
+Xeqe_delay wen 0 0 vdrv vdrv eqe_late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xeqe eqe_late 0 0 vdrv vdrv eqe sky130_fd_sc_hd__buf_4
 
 * two columns of drawn cells, word 0 read as 1 and as 0
 * The other words hold 1, so their read stacks leak the read bitline and their access devices leak
 * into the parked write bitlines. Write wordlines stay off, so the write of 1 only swings the lines.
-Xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb d wen so1 vdd 0 rcs_column
-Xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb d wen so0 vdd 0 rcs_column
+Xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb d wen eqe so1 vdd 0 rcs_column
+Xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb d wen eqe so0 vdd 0 rcs_column
 .ic v(xcol1.xcell0.st)={vdd} v(xcol1.xcell0.n1)={vdd} v(xcol1.xcell0.stb)=0 v(xcol1.xcell0.n2)=0
 .ic v(xcol1.xcell1.st)={vdd} v(xcol1.xcell1.n1)={vdd} v(xcol1.xcell1.stb)=0 v(xcol1.xcell1.n2)=0
 .ic v(xcol1.xcell2.st)={vdd} v(xcol1.xcell2.n1)={vdd} v(xcol1.xcell2.stb)=0 v(xcol1.xcell2.n2)=0

@@ -11,6 +11,11 @@ Ven en_in 0 PWL(0 0 4n 0 4.1n {vdd} 8.1n {vdd} 8.2n 0)
 Xen en_in 0 0 vdrv vdrv en_w sky130_fd_sc_hd__buf_2
 Vwen wen_in 0 PULSE(0 {vdd} 2n 100p 100p 8n 20n 101)
 Xwen wen_in 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2
+* equalize enable as the control makes it, one delay cell before WEN rises and after it falls
+Vearly early_in 0 PULSE(0 {vdd} 1.55n 100p 100p 0.3n 20n 101)
+Xearly early_in 0 0 vdrv vdrv early sky130_fd_sc_hd__buf_2
+Xeqe_delay wen 0 0 vdrv vdrv eqe_late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xeqe eqe_late early 0 0 vdrv vdrv eqe sky130_fd_sc_hd__or2_4
 Vd0 d0_in 0 PWL(0 0 15n 0 15.1n {vdd})
 Xd0 d0_in 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
 Vd1 d1_in 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
@@ -20,8 +25,8 @@ Xwdec low low low low en_w wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 vdd 0 row_decoder
 Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4
 
-Xwd0 d0 wen wbl0 wblb0 vdd 0 write_driver
-Xwd1 d1 wen wbl1 wblb1 vdd 0 write_driver
+Xwd0 d0 wen eqe wbl0 wblb0 vdd 0 write_driver
+Xwd1 d1 wen eqe wbl1 wblb1 vdd 0 write_driver
 Xpc0 low rbl0 vdd 0 rbl_precharge
 Xpc1 low rbl1 vdd 0 rbl_precharge
 * the 15 other cells of the column: wire of the extracted cell, 3.5 fF on each write line and 2.6 fF on rbl

@@ -445,6 +445,64 @@ the cells of the write window and park only in write cycles.
   under a flipping cell is no longer read as the park, and a park before the wordline's fall still
   reads negative.
 
+Equalized write bitlines
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn cell in every column, each write bitline carries about 93 fF (the cell's own wire of
+3.5 fF and its access junctions, 16 times, and the driver), four times the estimated load. The
+supply bench then drew 264.4 uA at tt, 143.4 uA of it in the write drivers (copy of the run of
+revision 1c7b6b7, split below). A write of a one drives WBL from VSS to VDD, and parking drives
+WBLB from VSS to VDD, so each line costs its full charge from the supply.
+
+The write driver now joins WBL and WBLB through a transmission gate (2 um n and p devices) while
+the equalize enable EQE is high and the driver holds a one, and its park devices wait until that
+gate is off again. The control raises EQE for one delay cell after CLK fall in a write cycle, holding
+WEN and the write wordline enable back by that cell, and again for one delay cell after WEN falls.
+Each line is then charged from the middle level only. The cross-coupled pull-ups are gone, because
+they would pull both joined lines up, and the line pull-ups grew from 2 to 3 um in their place.
+
+.. list-table:: Attempts at 225 uA with the drawn cell (tt, ``signoff sim supply --corner tt``)
+   :header-rows: 1
+
+   * - Attempt
+     - supply.idd_ua
+     - Result
+   * - EQE for one delay cell after WEN falls only
+     - 249.7
+     - kept as the second half of the scheme
+   * - EQE also high for the whole high phase of CLK while the latches are open in a write cycle
+     - not run to its end
+     - rejected, hold_traffic 203.7 mV at ff_hot (148.8 mV without equalizing), because the
+       lines sit at the middle level for about 8 ns before every write and the floating nodes
+       of the unselected cells drift
+   * - EQE for one delay cell at the start of the write, with WEN and EN_W held back by it
+     - 239.6
+     - kept; EN_W and WEN rise 0.72 and 0.85 ns later at ss_cold (control bench), and
+       edges_write is 1.53 ns at ss_cold
+
+A first driver made its own delayed enable from two long-channel inverters in every column. Their
+slow edges drew crowbar current in the gates that they fed, and with the equalizer a column drew
+327 to 343 fC a write of one against 365 fC without it (one column of drawn cells with its driver,
+plain ngspice). One delay cell in the control with a buf_4 gives sharp edges, and the same column
+draws 312 fC.
+
+The limit of 225 uA is not reached. The rest of the current is the write of one itself (WBL from
+the middle level to VDD in every column), the full discharge of every read bitline in a read of all
+ones, and the control's delay chain and latches. It stands in ``signoff/pending`` with 239.6 uA.
+
+hold_traffic with the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn cell, hold_traffic at ff_hot is 148.8 mV before the equalizer and 155.1 mV with it
+(``signoff sim traffic --corner ff_hot`` on revision 1c7b6b7 and on the equalized driver), against
+78 mV with the schematic cell. N2 of the cell holding 0 starts 84 mV above VDD after its write and
+settles 149 mV below VDD after 100 writes of one to other words. XA4 leaks N2 to WBLB while WBLB is
+low, and the drawn cell couples 0.30 fF from WBL into N2 (0.07 fF from WBLB), so N2 sits above VDD
+while WBL is high and that leakage grows. The bench holds WEN high for 8 ns of every 20 ns, longer
+than the macro's write (WEN falls 1.14 ns after a 3.88 ns window at tt). sf_hot is met at 27.6 mV.
+The row stands in ``signoff/pending``. Moving the N2 wire away from WBL in the layout is the next
+step.
+
 Layout
 ------
 

@@ -2,7 +2,7 @@
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + RAL0 RAL1 RAL2 RAL3 WAL0 WAL1 WAL2 WAL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ EN_R EN_W WEN PCHB OLG VDD VSS
++ EN_R EN_W WEN EQE PCHB OLG VDD VSS
 
 * clkd, rising edge past the wordline turn-off
 * clkdlybuf4s50_1 is used because dlygate4sd3_1 stops ngspice at ss with a
@@ -79,10 +79,21 @@ Xolg_drive olg_bar VSS VSS VDD VDD OLG sky130_fd_sc_hd__inv_4 $ 16 output latch 
 
 * write window and write enable
 Xwindow CLK window VSS VSS VDD VDD wp sky130_fd_sc_hd__and2b_1
-Xwrite_nand wel wp VSS VSS VDD VDD write_bar sky130_fd_sc_hd__nand2_2
+Xwrite_nand wel wp precharge_late VSS VSS VDD VDD write_bar sky130_fd_sc_hd__nand3_2
 Xwrite_drive write_bar VSS VSS VDD VDD EN_W sky130_fd_sc_hd__inv_4 $ 16 nand3 inputs of the decoder
 
 * write driver enable
-Xwen_nand wel precharge_bar park VSS VSS VDD VDD wen_bar sky130_fd_sc_hd__nand3_2
-Xwen_drive wen_bar VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4 $ 16 write drivers at 2 fF
+Xwen_nand wel precharge_bar park precharge_late VSS VSS VDD VDD wen_bar sky130_fd_sc_hd__nand4_2
+Xwen_drive wen_bar VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4 $ 16 write drivers at 4 fF
+
+* equalize enable
+* In a write cycle the write wordline and WEN wait one delay cell after CLK fall, and the equalize
+* enable is high for that cell and again for one cell after WEN falls. Each write driver that holds
+* a one joins its write bitlines then, so each line is charged from the middle level only. The
+* lines are never left joined while the latches are open, because that holds them at the middle
+* level for the whole high phase and lets the floating nodes of unselected cells drift.
+Xprecharge_delay precharge_bar VSS VSS VDD VDD precharge_late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xeqe_early precharge_late wel precharge_bar VSS VSS VDD VDD eqe_early sky130_fd_sc_hd__and3b_1
+Xeqe_delay WEN VSS VSS VDD VDD eqe_late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xeqe_drive eqe_late eqe_early VSS VSS VDD VDD EQE sky130_fd_sc_hd__or2_4 $ 16 write drivers at 5 fF, sharp edges
 .ends

@@ -180,7 +180,7 @@ def slice_top(columns, load_rows, control, read=True, directive=".nodeset"):
         d = "d0 " + " ".join("low" for _ in range(15))
         dl = " ".join(f"dl{bit}" for bit in range(16))
         lines.append(f"Xcontrol clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3 {d} ral0 ral1 ral2 ral3 wal0 wal1 wal2 wal3 "
-                     f"{dl} en_r en_w wen pchb olg vdd 0 rcs_control")
+                     f"{dl} en_r en_w wen eqe pchb olg vdd 0 rcs_control")
         lines.append(f"Xwdec wal0 wal1 wal2 wal3 en_w {wordlines('wwl')} {wordlines('wwlb')} vdd 0 row_decoder")
         lines.append(f"Xrdec ral0 ral1 ral2 ral3 en_r {wordlines('rwl')} {wordlines('rwlb')} vdd 0 row_decoder")
     else:
@@ -191,9 +191,12 @@ def slice_top(columns, load_rows, control, read=True, directive=".nodeset"):
             lines.append("* read wordlines held low")
             lines += [f"Rrwl{word} rwl{word} low 1" for word in range(16)]
     lines.append("* columns")
+    if not control:
+        lines.append("* the write enable is held high, so the equalize enable is held with it")
     for column, (data, wen, pchb, so) in enumerate(columns):
-        lines.append(f"Xcol{column} {wordlines('wwl')} {wordlines('wwlb')} {wordlines('rwl')} {pchb} {data} {wen} {so} "
-                     f"vdd 0 rcs_column")
+        equalize = "eqe" if control else wen
+        lines.append(f"Xcol{column} {wordlines('wwl')} {wordlines('wwlb')} {wordlines('rwl')} {pchb} {data} {wen} "
+                     f"{equalize} {so} vdd 0 rcs_column")
     lines.append("* the other columns' cells on the rows in use, holding zero, bitlines at their idle levels")
     for word in load_rows:
         for column in range(15):

@@ -90,10 +90,12 @@ def macro_bench():
              "Xen en_in 0 0 vdrv vdrv en_w sky130_fd_sc_hd__buf_2",
              "Vwen wen_in 0 PWL(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0)",
              "Xwen wen_in 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2",
+             "Xeqe_delay wen 0 0 vdrv vdrv eqe_slow sky130_fd_sc_hd__clkdlybuf4s50_1",
+             "Xeqe eqe_slow 0 0 vdrv vdrv eqe sky130_fd_sc_hd__buf_4",
              "Xwdec low low low low en_w " + " ".join(f"wwl{w}" for w in range(16)) + " "
              + " ".join(f"wwlb{w}" for w in range(16)) + " vdd 0 row_decoder",
              "Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4",
-             "Xwd0 low wen wbl0 wblb0 vdd 0 write_driver", "Xwd1 high wen wbl1 wblb1 vdd 0 write_driver",
+             "Xwd0 low wen eqe wbl0 wblb0 vdd 0 write_driver", "Xwd1 high wen eqe wbl1 wblb1 vdd 0 write_driver",
              "Xpc0 low rbl0 vdd 0 rbl_precharge", "Xpc1 low rbl1 vdd 0 rbl_precharge",
              "* the 15 other cells of each column: wire of the extracted cell, 3.5 fF on each write line and "
              "2.6 fF on rbl",
