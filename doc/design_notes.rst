@@ -259,11 +259,100 @@ The following cuts were tried and rejected because they moved a figure.
 * patterns with ``abstol=1e-10 vntol=1e-5``: every read right at ss_cold with Q within 1.5 mV, and
   47,424 Newton iterations against 47,658 (1274 s against 1242 s), so nothing was gained.
 
-The ngspice time of ``make check`` is still well above the 6,000 s of the budget. From the runs
-above, patterns alone needs about 6,000 s at its five corners, write_2ns and read_disturb about
-3,000 s for their 300 mismatch runs, and control, read_access, edges and supply about 2,000 s. The
-whole-macro benches spend their time in Newton iterations (47,658 at ss_cold, about six for each
-time point), and no option tried here lowered them without moving a figure.
+Device bypass and the read_disturb end time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn cell in every macro bench, ``.option bypass=1`` lets ngspice reuse a device's last
+evaluation while its terminal voltages and currents move by less than the tolerances. The
+whole-macro benches spend about three quarters of their time evaluating devices, and most of the
+256 cells are idle in any cycle. function, patterns, read_access and control now run with bypass.
+read_disturb ends at 21 ns, where its last measure window closes, in place of 24 ns.
+
+The times below are ngspice's elapsed time in ``signoff sim BENCH --corner C`` runs of revision
+1c7b6b7 (before) and of a copy with these changes (after), with the drawn cell, on a machine
+shared with other simulations at a load of 5 to 9 on eight cores. write_2ns and read_disturb are
+the sum over mismatch samples 1 to 10 (30 for write_2ns at tt), the others one run without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - tt before (s)
+     - tt after (s)
+     - ss_cold before (s)
+     - ss_cold after (s)
+   * - patterns
+     - 5
+     - 1387
+     - 1039
+     - 1435
+     - 1150
+   * - function
+     - 1
+     - 877
+     - 804
+     - not run
+     - not run
+   * - read_access
+     - 5
+     - 110
+     - 96
+     - 145
+     - 111
+   * - control
+     - 5
+     - 135
+     - 122
+     - 146
+     - 139
+   * - read_disturb, 10 samples
+     - 150
+     - 145
+     - 121
+     - 160
+     - 164
+   * - write_2ns, per sample
+     - 150
+     - 12.9
+     - unchanged
+     - 12.2
+     - unchanged
+
+patterns keeps its time points and Newton iterations (44,553 against 44,860 at tt, 47,702 against
+47,701 at ss_cold) and spends 31 % and 26 % less time loading devices. Every wrong-bit line is the same at tt and ss_cold, and every Q level is
+within 1.3 mV of the run without bypass. t_access_ns moves by 0.05 ps at tt and 0.08 ps at ss_cold,
+rbl_low0_v by 0.02 mV, and every delay and edge of the control bench by less than 0.7 ps, against
+the 6.3 ps that the 20 ps step itself is from a 10 ps run. function reads every word right with
+Q within 1.5 mV. read_disturb ends with 11 % fewer time points and prints the same figures to
+every digit in samples 1 to 10 at tt and ss_cold. Its longer time at ss_cold is the spread of the
+shared machine.
+
+Bypass was rejected where it moves a figure.
+
+* read_disturb: dv_mv 5.54 mV against 8.13 mV in sample 5 at tt, because bypass tolerates node
+  moves of reltol times VDD, about 1.8 mV.
+* write_2ns: write_ns moves by at most 1.3 ps, but at ss_cold the crossing of N1 moves by 12 ps in
+  sample 4 and the stored levels at 8 ns by 1 mV, for a saving within the spread of the machine.
+* supply: idd_ua 264.53 uA against 264.36 uA at tt (294 s against 360 s). The integrated current
+  is the row's figure, so supply keeps its solver settings.
+
+A 0.25 ns step limit with ``trtol=1`` on write_2ns takes 411 time points in place of 1017, but moves
+write_ns by up to 4.0 ps and the crossings by up to 9 ps, where a 25 ps limit moves them by 1.0 ps
+and 2.3 ps from the 50 ps one.
+
+Reading each word of patterns in the cycle after its write, beside the write of the next word,
+takes 33 cycles in place of 49 and ran in 844 s at tt and 863 s at ss_cold with bypass, every read
+right. It was not taken: a word is then read before the later words of its pattern are written,
+so a write that also lands in an earlier word is not seen. With one read and one write in a cycle,
+a read of every word after the whole pattern is written needs 49 cycles.
+
+Each bench's time per run, the mean of tt and ss_cold where both were run, times its runs in
+``make check`` gives about 12,400 s of ngspice time in place of about 14,400 s: patterns 5,500 s,
+write_2ns and read_disturb 4,000 s for their 300 mismatch runs, and the other benches 2,900 s.
+strike, hold, leakage and cell_strike are counted from one tt run each, traffic and edges from one
+ff_hot run, and supply from its tt run. The 6,000 s of the budget is not met.
 
 Periphery
 ---------

@@ -152,7 +152,7 @@ are from the schematic unless they say otherwise, and name their run.
    * - C6
      - make check took 2035 s on eight cores and 9,000 to 11,800 s of ngspice time.
      - high
-     - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches are unchanged.
+     - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches keep their tolerances and step. function, patterns, read_access and control run with device bypass and read_disturb ends with its last measure window, with every figure unchanged at tt and ss_cold.
      - make check of revision de77ff7: 3129 s of wall time on eight cores and 14,013 s of ngspice time over 339 runs (patterns 6,318 s, read_disturb 2,249 s, write_2ns 1,843 s, control 950 s, function 911 s). The budget is not met and stands in ``signoff/pending``.
    * - C7
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
