@@ -569,6 +569,47 @@ they would pull both joined lines up, and the line pull-ups grew from 2 to 3 um 
      - kept; EN_W and WEN rise 0.72 and 0.85 ns later at ss_cold (control bench), and
        edges_write is 1.53 ns at ss_cold
 
+.. list-table:: Supply current at tt by block with the drawn cell (uA)
+   :header-rows: 1
+
+   * - Block
+     - Revision 1c7b6b7
+     - Equalized driver
+   * - write drivers
+     - 143.4
+     - 107.1
+   * - control
+     - 47.6
+     - 60.6
+   * - precharge
+     - 37.5
+     - 37.3
+   * - output latches
+     - 11.0
+     - 11.7
+   * - sense
+     - 9.9
+     - 10.2
+   * - write decoder
+     - 9.1
+     - 9.1
+   * - read decoder
+     - 4.8
+     - 4.8
+   * - array
+     - 1.0
+     - 0.4
+   * - sum on the copy
+     - 264.3
+     - 241.2
+   * - supply.idd_ua of the bench
+     - 264.4
+     - 239.6
+
+The split comes from copies of the supply run's deck with a zero-volt source in the VDD of every
+block, in plain ngspice. The control draws 13 uA more, because EQE (16 drivers and its wire, about
+100 fF) rises twice in every write and two more delay cells switch.
+
 A first driver made its own delayed enable from two long-channel inverters in every column. Their
 slow edges drew crowbar current in the gates that they fed, and with the equalizer a column drew
 327 to 343 fC a write of one against 365 fC without it (one column of drawn cells with its driver,
