@@ -170,6 +170,13 @@ Benches
   sim read_access`` at revision 0d61df6 against revision 1c7b6b7). lost_states is 0 at the five
   corners and at the seven crossings.
 
+* In a clean-clone CI run of revision a60536a, write_2ns at ss_cold, mismatch sample 9, printed
+  lost_states = 1 and no fails line, so the row was not measured. Its operating point, reached by
+  gmin stepping, had dropped the .nodeset states of the measured cell, and the same deck run again
+  in plain ngspice kept them. write_2ns and read_disturb now hold their cells with .ic through the
+  operating point, as read_access does, and check them before they measure. All 30 samples at
+  ss_cold then print fails 0 (``signoff sim write_2ns --corner ss_cold``).
+
 Run time
 ~~~~~~~~
 

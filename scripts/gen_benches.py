@@ -320,8 +320,9 @@ def write_bench():
     lines += level("wen", 1)
     lines += driven("d0", [(0.0, "0"), (8.0, "0"), (8.1, "{vdd}"), (28.0, "{vdd}"), (28.1, "0")])
     lines += level("pchb", 0)
-    lines += slice_top([("d0", "wen", "pchb", "so")], [6], control=False, read=False)
-    lines += preset_column(0, [0] * 16)
+    # .ic holds the states through the operating point, which .nodeset does not under gmin stepping
+    lines += slice_top([("d0", "wen", "pchb", "so")], [6], control=False, read=False, directive=".ic")
+    lines += preset_column(0, [0] * 16, directive=".ic")
     cell = "xcol0.xcell6"
     lines += ["", ".option gmin=1e-15 klu",
               f".save v(wwl6) v({cell}.st) v({cell}.stb) v({cell}.n1) v({cell}.n2) v(vdd)",
@@ -370,8 +371,9 @@ def disturb_bench():
     lines += level("wen", 1)
     lines += driven("data0", [(0.0, "0"), (8.0, "0"), (8.1, "{vdd}")])
     lines += driven("data1", [(0.0, "{vdd}"), (8.0, "{vdd}"), (8.1, "0")])
-    lines += slice_top([("data0", "wen", "pchb", "so0"), ("data1", "wen", "pchb", "so1")], [], control=False)
-    lines += preset_column(0, [0] * 16) + preset_column(1, [1] * 16)
+    lines += slice_top([("data0", "wen", "pchb", "so0"), ("data1", "wen", "pchb", "so1")], [], control=False,
+                       directive=".ic")
+    lines += preset_column(0, [0] * 16, directive=".ic") + preset_column(1, [1] * 16, directive=".ic")
     lines += ["", ".option gmin=1e-15 klu", ".save " + " ".join(
         f"v(xcol{c}.xcell0.{n})" for c in (0, 1) for n in ("st", "stb", "n1", "n2")) + " v(so0) v(so1) v(vdd)",
               ".tran 50p 21n"]
