@@ -321,8 +321,9 @@ mismatch.
      - unchanged
 
 patterns keeps its time points and Newton iterations (44,553 against 44,860 at tt, 47,702 against
-47,701 at ss_cold) and spends 31 % and 26 % less time loading devices. Every wrong-bit line is the same at tt and ss_cold, and every Q level is
-within 1.3 mV of the run without bypass. t_access_ns moves by 0.05 ps at tt and 0.08 ps at ss_cold,
+47,701 at ss_cold) and spends 31 % and 26 % less time loading devices. Every wrong-bit line is the
+same at tt, ss_cold and ff_hot (1275 s before, 1026 s after), and every Q level is within 1.4 mV
+of the run without bypass. t_access_ns moves by 0.05 ps at tt and 0.08 ps at ss_cold,
 rbl_low0_v by 0.02 mV, and every delay and edge of the control bench by less than 0.7 ps, against
 the 6.3 ps that the 20 ps step itself is from a 10 ps run. function reads every word right with
 Q within 1.5 mV. read_disturb ends with 11 % fewer time points and prints the same figures to
@@ -348,8 +349,8 @@ right. It was not taken: a word is then read before the later words of its patte
 so a write that also lands in an earlier word is not seen. With one read and one write in a cycle,
 a read of every word after the whole pattern is written needs 49 cycles.
 
-Each bench's time per run, the mean of tt and ss_cold where both were run, times its runs in
-``make check`` gives about 12,400 s of ngspice time in place of about 14,400 s: patterns 5,500 s,
+Each bench's time per run, the mean of the corners that were run, times its runs in ``make check``
+gives about 12,300 s of ngspice time in place of about 14,200 s: patterns 5,400 s,
 write_2ns and read_disturb 4,000 s for their 300 mismatch runs, and the other benches 2,900 s.
 strike, hold, leakage and cell_strike are counted from one tt run each, traffic and edges from one
 ff_hot run, and supply from its tt run. The 6,000 s of the budget is not met.
