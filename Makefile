@@ -6,7 +6,7 @@ GENERATED := cells/row_decoder.spice macro/rcs_column.spice macro/rcs_sram16x16.
 	benches/function.sp benches/patterns.sp benches/supply.sp benches/write_2ns.sp \
 	benches/read_disturb.sp benches/read_access.sp benches/edges.sp benches/strike.sp benches/cell_strike.sp
 
-.PHONY: all netlists test sim check clean
+.PHONY: all netlists test sim bist check clean
 
 all: netlists
 
@@ -22,6 +22,9 @@ test: netlists
 sim: netlists
 	signoff sim $(CONFIG) function --corner tt --samples 0
 	grep -E "^cycle|^errors" build/signoff/rcs_sram16x16.sim.function/spec/function/tt/run.log
+
+bist:
+	$(PYTHON) scripts/bist_bench.py
 
 check:
 	@start=$$(date +%s); \

@@ -633,6 +633,21 @@ than the macro's write (WEN falls 1.14 ns after a 3.88 ns window at tt). sf_hot 
 The row stands in ``signoff/pending``. Moving the N2 wire away from WBL in the layout is the next
 step.
 
+Self-test controller
+--------------------
+
+* The logic fault was first planted on one descending element alone, with element 3 or element 4
+  run upwards (two copies of ``rtl/rcs_bist.sv``, ``python3 scripts/bist_bench.py`` on each). Both
+  copies printed failures = 0. The coupling fault of word 11 on word 2 needs a rising write of word
+  11 before word 2 is read in the same element, and the descending element left in place does this
+  in one of the two data passes. The planted fault now takes the word address from the step count
+  without its inversion, so both descending elements run upwards, and the coupling fault is missed
+  in both passes (failures = 1).
+* In the first cut of the March C- bench, the check that ``pass`` equals the inverse of ``fail``
+  ran in the same time step as the rising edge that set ``done``, before ``pass`` had followed, and
+  the clean run failed. The bench now checks 1 ns after ``done`` rises, and counts cycles and checks
+  the ports at CLK fall, where the macro captures them.
+
 Layout
 ------
 

@@ -31,7 +31,7 @@ Every figure below is from one `make check` run on a clean clone of revision de7
 simulations with the estimated wire loads (16 fF per bitline, 20 fF per wordline). The bitcell is
 drawn (`layout/`), and the row cell_strike_50fc is from its extracted netlist. The drawn cell is not
 yet put back into the macro, because it raises supply_current to 264.4 uA at tt (run on a copy, see
-`signoff/pending`). No figure comes from the model, which does not exist yet. An empty cell is a
+`signoff/pending`). No figure in the table comes from the timed model. An empty cell is a
 corner that the row does not run, and the rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
@@ -56,15 +56,19 @@ corner that the row does not run, and the rows that are not met stand in `signof
 
 That run took 3129 s of wall time for `make check` on eight cores, and 14,013 s of ngspice time
 summed over 339 runs, above the 6,000 s budget (see `signoff/pending`). It ended in SIGNOFF PASS for
-the bitcell and SIGNOFF OPEN for the macro. The rows model_agreement, bist_bench, bist_reset, flow_route, flow_setup and flow_hold have
-no bench yet, because the model and the self-test controller are not built, and stand in
-`signoff/pending` with every other open row.
+the bitcell and SIGNOFF OPEN for the macro. The rows model_agreement, flow_route, flow_setup and
+flow_hold have no bench yet and stand in `signoff/pending` with every other open row.
+
+The rows bist_bench (failures 0, limit 0) and bist_reset (x_after_reset 0, limit 0) were not part
+of that run. They are from `signoff sim signoff/rcs_sram16x16.toml bist --corner tt`, a logic
+simulation of the self-test controller around the timed model in Icarus Verilog.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | whole macro at tt: each word written with its own value in two-port traffic, then read back; prints each read and the error count |
+| `make bist` | the March C- bench of the self-test controller on the clean and faulty models, and its reset test; prints failures and x_after_reset |
 | `make layout` | draws the bitcell and its 2 x 2 array in Magic (`layout/rcs_bitcell.tcl`) and writes their GDS to `build/gds/` |
 | `make check` | the test command: regenerates the typed-out netlists and decks and checks them against the committed ones, runs the project's tests, draws the bitcell, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints the ngspice time summed over every run (failing a run log that states none) and its own wall time |
 
@@ -73,7 +77,7 @@ no bench yet, because the model and the self-test controller are not built, and 
 ## Tools
 
 The project needs the sign-off command `signoff`, ngspice, Magic, Netgen and KLayout (which
-`signoff` calls for DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT` (sky130A with
+`signoff` calls for DRC, LVS and extraction), Icarus Verilog and GNU patch, the SKY130 PDK under `$PDK_ROOT` (sky130A with
 sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. `signoff` is the project's
 sign-off: it runs the benches at the corners of the specification and holds each figure to its
 row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
@@ -87,7 +91,9 @@ stands in `signoff/pending`.
 | `layout/` | the Magic script that draws the bitcell and its array, and the script that plots the layout |
 | `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`) |
 | `benches/` | ngspice decks; function, patterns, supply, read_access, write_2ns, read_disturb and edges are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others are hand-written |
-| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the bitcell search (`search_bitcell.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
+| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the runner of the self-test benches (`bist_bench.py`), the bitcell search (`search_bitcell.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn bitcell (kind analog), the locked limits they include, and the pending list |
-| `doc/` | reference manual: bitcell, design notes, review table |
-| `tests/` | tests of the generators and measurements, and the planted faults (`tests/faults/`) |
+| `rtl/` | the March C- self-test controller (hand-written SystemVerilog for sky130_fd_sc_hd) |
+| `model/` | the timed SystemVerilog model of the macro |
+| `doc/` | reference manual: bitcell, timed model, self-test controller, design notes, review table |
+| `tests/` | tests of the generators and measurements, the Icarus benches of the model and of the self-test controller with its reset test, the planted memory faults of the model (`tests/cases/memory_faults/`), and the planted faults (`tests/faults/`) |
