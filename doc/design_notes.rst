@@ -650,3 +650,12 @@ DRC failures met while drawing the bitcell (``layout/rcs_bitcell.tcl``):
 * A via pad joined to the next pad by a 0.14 um metal-2 run, and a via pad ending a metal-1 track
   beside a metal-1 jog, left notches narrower than met2.2 and met1.2 (0.14 um). The run is drawn as
   wide as the pads, and the notch on metal 1 is filled.
+
+Stock flow
+----------
+
+The first floorplan of the self-test controller took the flow's default sizing at 40 % core
+utilisation, which gave a die of 58 x 58 um for its 80 ports. Detailed routing still had 8 metal 3
+spacing violations at the 19th iteration, among the pins crowded on the die edge, and the run was
+stopped. The die is now fixed at 100 x 100 um with an 80 x 80 um core (``DIE_AREA`` and
+``CORE_AREA`` in ``flow/config.mk``), and routing ends with no violation.
