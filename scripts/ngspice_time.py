@@ -21,10 +21,11 @@ def seconds(text):
 
 
 def logs(folders):
-    """ngspice's logs: a run.log beside the deck that it ran. signoff's own logs, such as that of a
-    planted fault's run, have no deck beside them."""
-    return sorted(path for folder in folders for path in Path(folder).rglob("run.log")
-                  if (path.parent / "run.sp").exists())
+    """ngspice's logs: a NAME.log beside the deck NAME.sp that it ran (run.log of a deck bench, one log
+    for each deck of a command bench). signoff's own logs, such as that of a planted fault's run or a
+    command's command.log, have no deck beside them."""
+    return sorted(path for folder in folders for path in Path(folder).rglob("*.log")
+                  if path.with_suffix(".sp").exists())
 
 
 def bench_of(log):

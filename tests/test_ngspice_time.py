@@ -47,6 +47,20 @@ class SignoffLogs(unittest.TestCase):
         self.assertIn("53 s in 1 runs", output)
 
 
+    def test_each_deck_of_a_command_bench(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run_folder = Path(folder) / "rcs_sram16x16" / "spec" / "model" / "tt"
+            run_folder.mkdir(parents=True)
+            for name in ("decode", "read_access"):
+                (run_folder / f"{name}.sp").write_text("deck\n")
+                (run_folder / f"{name}.log").write_text(RUSAGE)
+            (run_folder / "command.log").write_text("access_error_pct = 8.65\n")
+            status, output = run(folder)
+        self.assertEqual(status, 0)
+        self.assertIn("107 s in 2 runs", output)
+        self.assertIn("model", output)
+
+
 class Seconds(unittest.TestCase):
     def test_known_time(self):
         self.assertEqual(ngspice_time.seconds(RUSAGE), 53.412)
