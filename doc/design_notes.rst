@@ -633,6 +633,23 @@ than the macro's write (WEN falls 1.14 ns after a 3.88 ns window at tt). sf_hot 
 The row stands in ``signoff/pending``. Moving the N2 wire away from WBL in the layout is the next
 step.
 
+Timed model
+-----------
+
+The planted circuit fault of the model (``tests/faults/narrow_wordline_driver.patch``) first had
+to be chosen so that a transistor row catches it, because the model bench builds its parameters
+from the same faulty decoder and model_agreement still holds. A wordline driver pull-up of 1 um in
+place of 4 um slows CLK fall to RWL1 at tt from 382 ps to 624 ps in the decode block of the model
+bench (plain ngspice on that deck), about 0.25 ns, which no row catches. At the minimum width of
+0.42 um the decode block gives 1085 ps at tt, and at ss_cold RWL1 reaches VDD/2 1.87 ns after CLK
+fall (606 ps without the fault) and not 90 % of VDD within 3 ns. read_access at ss_cold is then
+5.233 ns, above its 5 ns limit (``signoff sim signoff/rcs_sram16x16.toml read_access --corner
+ss_cold`` on a copy with the patch and ``python3 scripts/gen_row_decoder.py``), against 3.171 ns
+without it. On the same copy the model bench at tt gives ``T_CLK_Q_PS`` 2216 in place of 1163
+(decode 1085 ps, column 910 ps, latch 221 ps) and ``access_error_pct`` 5.86. The fault is
+therefore planted at 0.42 um and judged by read_access. Its margin over the limit is only 0.23 ns
+at ss_cold, so a faster read path can hide it and it must be checked again after one.
+
 Self-test controller
 --------------------
 

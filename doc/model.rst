@@ -39,9 +39,9 @@ below and can be overridden per instance.
      - hold of every input after CLK fall
      - the control bench's latch hold, at most 0.219 ns at the crossings (design review, crossings of the decoder, periphery and control), rounded up
    * - ``T_CLK_Q_PS``
-     - 1370
+     - 1163
      - CLK fall to Q valid in a read cycle
-     - t_access_ns of read_access at tt, 2.367 ns at revision 0d61df6 (design notes, benches), less ``T_SU_PS``
+     - the sum of the three block delays of the model bench at tt (see below)
    * - ``T_CLK_HIGH_MIN_PS``
      - 10000
      - least CLK high time
@@ -53,6 +53,107 @@ below and can be overridden per instance.
 
 Note that no CLK phase shorter than 10 ns has been simulated on the transistors, so the clock
 defaults are the tested phases and not the limits of the circuit.
+
+Parameters from block simulations
+---------------------------------
+
+The bench ``model`` (``scripts/model_bench.py``) makes the parameters at the corner of its run from
+three block simulations on the run's netlist, in which the bitcell is the extracted drawn cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Circuit
+     - Delay
+   * - decode
+     - input latches and control (``macro/rcs_control.spice``), read decoder, RA0 rising t_su before CLK fall from the operating point with word 0 addressed, RWL0 and RWL1 loaded by 16 cells each and PCHB by 16 precharge devices
+     - CLK fall to RWL1
+   * - column
+     - the critical column with word 0 holding 0 and words 1 to 15 holding 1, so the other 15 read stacks leak, a read of word 1 with RWL1 and PCHB driven as ramps of the decode block's 10 to 90 % edges at its times, SO loaded by an output latch
+     - RWL1 to SO
+   * - latch
+     - ``sky130_fd_sc_hd__dlxtp_1`` held open by OLG as in a read cycle, SO a ramp of the column's edge, Q loaded by a kit flip-flop as in read_access
+     - SO to Q
+
+Every delay is taken between crossings of VDD/2. ``T_CLK_Q_PS`` is the sum of the three delays,
+rounded to the picosecond, which is the model's time precision. ``T_SU_PS`` is the t_su of the
+read_access bench (1.0 ns), the architecture's setup rule. The decode block prints the time from RA0
+to the output of its predecoder (``address_to_predecode_ps``) to compare with it. No block simulation
+times the hold or the clock phases, so ``T_HOLD_PS`` and the clock minimums keep their defaults. The
+bench writes the five values to ``rcs_sram16x16.CORNER.parameters`` in its run folder and prints
+them.
+
+The bench then runs the model in Icarus with these parameters (``benches/model_access_tb.sv``) on a
+read of 1 after a read of 0, with RA changing exactly t_su before CLK fall, and the read_access deck
+on the same netlist. Both accesses are timed from the change of the read address to Q.
+``access_error_pct`` is 100 times the difference of the two over the transistor access, and
+``clk_q_error_pct`` is the same for CLK fall to Q. The row model_agreement holds
+``access_error_pct`` to 15 % at tt. The bench fails when a measurement is missing, a cell loses its
+state, the wrong read wordline rises, or the model reads wrongly or flags a violation.
+
+Note that in the read_access bench the address reaches the macro about 1.17 ns before CLK fall, and
+not 1.0 ns, because the bench's kit buffers delay CLK by about 0.17 ns more than RA0
+(``transistor_setup_ns``). The transistor access contains this extra time and the model's does not,
+so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is the model's own error.
+
+.. list-table:: Figures of the model bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decode (ps)
+     - 381.7
+     - 605.7
+     - 315.2
+   * - column (ps)
+     - 560.6
+     - 936.9
+     - 373.8
+   * - latch (ps)
+     - 220.8
+     - 386.4
+     - 156.9
+   * - ``T_CLK_Q_PS``
+     - 1163
+     - 1929
+     - 846
+   * - address_to_predecode (ps)
+     - 373.7
+     - 617.7
+     - 287.2
+   * - model access (ns)
+     - 2.163
+     - 2.929
+     - 1.846
+   * - transistor access (ns)
+     - 2.368
+     - 3.171
+     - 2.036
+   * - ``access_error_pct``
+     - 8.65
+     - 7.64
+     - 9.31
+   * - transistor setup at the pins (ns)
+     - 1.174
+     - 1.216
+     - 1.168
+   * - transistor CLK fall to Q (ns)
+     - 1.194
+     - 1.956
+     - 0.868
+   * - ``clk_q_error_pct``
+     - 2.58
+     - 1.36
+     - 2.50
+
+The figures come from ``signoff sim signoff/rcs_sram16x16.toml model --corner CORNER`` at tt,
+ss_cold and ff_hot on the sources of revision 355db4c. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300
+and both clock minimums 10000 at every corner. The row model_agreement runs the bench at tt alone,
+where its four decks take about 180 s of ngspice time on a loaded machine, about 140 s of it in the
+read_access deck.
 
 Unknown results
 ---------------
@@ -87,5 +188,7 @@ Verification
 ------------
 
 ``tests/rcs_sram16x16_tb.sv`` drives each case of the tables above and checks Q and the
-violation count. It runs in Icarus Verilog from ``make test``. The March C- bench of the self-test
-controller runs around this model (see the self-test controller).
+violation count. It runs in Icarus Verilog from ``make test``. ``tests/test_model_bench.py`` checks
+the model bench's arithmetic and parsing, and that a late address or a missing measurement fails it.
+The March C- bench of the self-test controller runs around this model (see the self-test
+controller).

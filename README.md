@@ -56,8 +56,9 @@ corner that the row does not run, and the rows that are not met stand in `signof
 
 That run took 3129 s of wall time for `make check` on eight cores, and 14,013 s of ngspice time
 summed over 339 runs, above the 6,000 s budget (see `signoff/pending`). It ended in SIGNOFF PASS for
-the bitcell and SIGNOFF OPEN for the macro. The rows model_agreement, flow_route, flow_setup and
-flow_hold have no bench yet and stand in `signoff/pending` with every other open row.
+the bitcell and SIGNOFF OPEN for the macro. The row model_agreement was not in that run, and its
+bench and figures are described with the timed model (`doc/model.rst`). The rows flow_route,
+flow_setup and flow_hold have no bench yet and stand in `signoff/pending` with every other open row.
 
 The rows bist_bench (failures 0, limit 0) and bist_reset (x_after_reset 0, limit 0) were not part
 of that run. They are from `signoff sim signoff/rcs_sram16x16.toml bist --corner tt`, a logic
