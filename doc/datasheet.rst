@@ -1,0 +1,573 @@
+Datasheet
+=========
+
+rcs_sram16x16 is a 16-word by 16-bit two-port SRAM macro for SKY130 (sky130A, 1.8 V devices). It has
+one write port with differential write bitlines, one read port with a single-ended read bitline, and
+one clock. Its bitcell is the reduced-charge-sharing cell in its improved-leakage form, in which a
+strike on any single storage node does not flip the stored bit. The macro is built for calibration
+tables that are mostly zeros and are held through long idle periods at up to 125 C. It has no trim,
+so every figure is untrimmed.
+
+.. code-block:: text
+
+     RA RE WA WE D ---> input latches ---------------------------------+
+     CLK ---> CLKD delay ---> gating: EN_R EN_W WEN EQE PCHB OLG        |
+                                                                       v
+      +---------------+  WWL[15:0]                    +---------------+  RWL[15:0]
+      | row_decoder   |  WWLB[15:0]                   | row_decoder   |
+      | write, EN_W   |-------------+                 | read, EN_R    |------+
+      +---------------+             v                 +---------------+      v
+      +----------------------------------------------------------------------------+
+      | 16 x rcs_column, each of 16 x rcs_bitcell, with WBL WBLB and RBL           |
+      +-----^-------------------------------------------+--------------^-----------+
+            |                                           |              |
+      write_driver x16 (D, WEN, EQE)             read_sense x16   rbl_precharge x16 (PCHB)
+                                                        | SO
+                                             output latch x16 (OLG) ---> Q[15:0]
+
+The input latches, the CLKD delay, the gating and the output latches are sky130_fd_sc_hd cells. The
+row decoders, precharge, write drivers, sense and bitcell are transistor-level blocks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - clock, whose high phase precharges the read bitlines and whose low phase is the access
+   * - WE
+     - in
+     - write enable, active high
+   * - WA[3:0]
+     - in
+     - write address
+   * - D[15:0]
+     - in
+     - write data
+   * - RE
+     - in
+     - read enable, active high
+   * - RA[3:0]
+     - in
+     - read address
+   * - Q[15:0]
+     - out
+     - read data, from a sky130_fd_sc_hd__dlxtp_1 latch each
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground
+
+Every input but CLK drives the D pin of one sky130_fd_sc_hd__dlxtp_1 latch. All input latches share one gate,
+which is open while CLK and its delayed copy CLKD are both high.
+
+Operation
+---------
+
+The inputs are captured when CLK falls. In the low phase of CLK that follows, the read wordline of the
+addressed word rises if RE was high, and the write wordline of the addressed word rises if WE was high.
+A read-only cycle raises no write wordline and a write-only cycle no read wordline. The write is
+self-timed from CLK fall, and the write drivers park the write bitlines at the levels of a written zero
+(WBL low, WBLB high) when it ends. In the high phase the read bitlines are precharged.
+
+The output latches are transparent only in read cycles while CLK is low, and close at CLK rise, so Q
+holds in every other cycle. A read and a write of different words in one cycle both take effect. A
+read and a write of the same word in one cycle give an undefined Q. A word written in one cycle is
+read back correctly in the next.
+
+The macro has no reset, and no state is promised at power-up. Every word must be written before it is
+read.
+
+Timing
+------
+
+.. code-block:: text
+
+                   |<-------- t_high -------->|<-------- t_low -------->|
+                   +--------------------------+                         +-----
+     CLK           |                          |                         |
+              -----+                          +-------------------------+
+                                    t_su       t_hold
+                              |<------------->|<--->|
+     RA RE WA  ---------------X=====================X---------------------------
+     WE D                           stable
+                                              |<-->| t_qh
+                                              |<---------------->| t_clk_q
+     Q, read   == previous =========================XXXXXXXXXXXXXX== read data =
+     Q, no read == previous ====================================================
+
+Read access, as the specification defines it, is t_su plus t_clk_q with the read address arriving
+exactly t_su before CLK fall. t_qh is the time after CLK fall for which Q still shows the previous
+read. Between t_qh and t_clk_q Q is not valid. In a read of a 1 that follows a read of a 1, Q falls to
+0 in that window, because the output latch opens while the sense output still shows the precharged
+read bitline, and returns to 1 when the read bitline has discharged.
+
+.. list-table:: Timing (ns)
+   :header-rows: 1
+
+   * - Parameter
+     - Rated
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+     - Run
+   * - t_su, every input
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.0
+     - read_access, met with it
+   * - input latch setup alone
+     -
+     - 0.013
+     - 0.000
+     - 0.005
+     - 0.031
+     - -0.009
+     - control_C
+   * - t_hold, every input
+     - 0.3
+     - 0.168
+     - 0.219
+     - 0.163
+     - 0.222
+     - 0.109
+     - control_C
+   * - t_high, t_low, least
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - every macro bench
+   * - read access, t_su + t_clk_q
+     - at most 5
+     - 2.368
+     - 3.171
+     - 2.035
+     - 2.600
+     - 2.201
+     - CI run of a60536a
+   * - t_clk_q, read access less 1.0
+     -
+     - 1.368
+     - 2.171
+     - 1.035
+     - 1.600
+     - 1.201
+     - CI run of a60536a
+   * - CLK fall to Q valid at the pins, read of 1
+     -
+     - 1.196
+     - 1.956
+     - 0.871
+     - 1.411
+     - 1.048
+     - read_window_C
+   * - t_qh, which is also CLK fall to Q valid in a read of 0
+     -
+     - 0.270
+     - 0.439
+     - 0.230
+     - 0.340
+     - 0.282
+     - read_window_C
+   * - Q low in a read of 1 after a read of 1
+     -
+     - 0.926
+     - 1.515
+     - 0.641
+     - 1.071
+     - 0.766
+     - read_window_C
+
+The rated t_su of 1.0 ns covers the input latch and the address predecoder at the slowest corner, and
+read access is measured with it. The input latch setup alone is the least setup at which the control
+bench captures every data bit, found by moving the data edges in 60 ps steps, and t_hold is the time
+after CLK fall from which a change is no longer captured. Each is the worse of a rising and a falling
+input. Both were found on D, and they hold for every input, because every input passes the same latch
+cell on the same gate. A negative setup means that
+the latch still captures data that arrive after CLK fall at the pin. The rated t_hold of 0.3 ns is the
+timed model's. It covers the largest hold found at the corners (0.222 ns at sf_hot) and at the
+crossings (0.219 ns).
+
+Every macro bench runs CLK at the rated 50 MHz with 10 ns high and 10 ns low phases and 0.1 ns edges
+at the source, through a sky130_fd_sc_hd__buf_4. No shorter phase has been simulated, so 10 ns is the
+least rated phase and not a limit of the circuit. The control bench also holds CLK low for 30 ns after
+a write, and WEN and the write wordline enable are low by then at every corner (row clock_stop).
+
+The rated t_clk_q is read access less the 1.0 ns setup, as the timed model takes it. At the pins it is
+0.15 to 0.22 ns shorter, because in the read_access bench the address source edge ends 1.0 ns before
+the clock source edge starts, and the two pass different buffers into different loads. The pin figures
+come from a copy of the read_access deck (runs read_window_C) that saves v(clk) and v(q), and adds a fifth
+cycle that reads word 1 again while Q holds the 1 of the previous read. Every time is taken between
+VDD/2 crossings of CLK and Q at the macro's pins. In that cycle Q falls fully to VSS at every corner.
+In a read of 0 after a read of 1, Q changes only once, when the output latch opens, so it is valid
+from t_qh.
+The copy prints the same t_access_ns as read_access at every corner to the last digit, because its
+first 80 ns are unchanged.
+
+.. image:: datasheet_read_window.png
+
+At tt, read access was also run at both ends of the supply range and of the temperature range.
+It moves by 0.46 ns from 1.62 V to 1.98 V, and by less than 0.02 ns from -40 C to 125 C.
+
+.. list-table:: Read access at tt (ns)
+   :header-rows: 1
+
+   * - Condition
+     - Read access
+     - Run
+   * - 1.62 V, 27 C
+     - 2.666
+     - read_access_vdd
+   * - 1.80 V, 27 C
+     - 2.368
+     - read_access_tt
+   * - 1.98 V, 27 C
+     - 2.208
+     - read_access_vdd
+   * - 1.80 V, -40 C
+     - 2.377
+     - read_access_temp
+   * - 1.80 V, 125 C
+     - 2.359
+     - read_access_temp
+
+.. image:: datasheet_read_access.png
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Run
+   * - supply voltage
+     -
+     - 1.62 to 1.98 V
+     -
+   * - temperature
+     -
+     - -40 to 125 C
+     -
+   * - supply current
+     - tt, 1.80 V, 27 C, 50 MHz, write of all ones and read of all ones alternating
+     - 239.6 uA (limit 250 uA)
+     - supply_tt
+   * - leakage per bit, holding 0
+     - ff_hot (ff, 1.98 V, 125 C)
+     - 0.235 nA (limit 10 nA)
+     - leakage_ff_hot
+   * - leakage per bit, holding 1
+     - ff_hot (ff, 1.98 V, 125 C)
+     - 211 nA
+     - leakage_ff_hot
+   * - strike charge without a flip, from rest
+     - 5 ps and 50 ps double exponential, any single storage node, either state, five corners
+     - at least 50 fC
+     - strike_C
+   * - strike charge without a flip, after a first strike
+     - second strike on any other node of a cell left with a wrong node, five corners
+     - at least 50 fC
+     - strike_C
+
+.. list-table:: Leakage per bit at tt, 1.80 V (nA)
+   :header-rows: 1
+
+   * - Temperature
+     - Holding 0
+     - Holding 1
+     - Run
+   * - -40 C
+     - no figure
+     - no figure
+     - leakage_tt
+   * - -20 C
+     - no figure
+     - no figure
+     - leakage_tt_low
+   * - 0 C
+     - no figure
+     - no figure
+     - leakage_tt_low
+   * - 27 C
+     - 0.0046
+     - 0.345
+     - leakage_tt
+   * - 125 C
+     - 0.136
+     - 31.1
+     - leakage_tt
+
+Leakage is the current that one cell at rest draws from VDD and from its lines that sit at VDD, at a DC
+operating point with parked bitlines, with the cell's stored state checked at that point. Leakage
+holding 0 is the figure that the specification limits (10 nA per bit at the fast corner and 125 C),
+because the calibration tables mostly hold zeros. Holding 1, the p access device XA1 is off with the
+full supply across it, so the cell leaks more.
+
+At 0 C and below the leakage bench prints no figure, because its own state check fails. At 0 C and
+at -20 C the floating N1 of the cell holding 0 sits at 0.27 V and 0.42 V at the operating point, above
+the bench's limit of a tenth of VDD (points ``tt_temp_0.0`` and ``tt_temp_-20.0`` of run
+leakage_tt_low). At -40 C the operating point that ngspice finds has lost the stored states. Both
+cells sit at ST = VSS and STB = VDD, with N1 at 0.36 V and N2 at 0.95 V, so the cell that should hold
+1 holds 0 (point ``tt_temp_-40.0`` of run leakage_tt). Its currents (0.66 uA per cell) therefore
+describe no held state. The floating level of N1 at low temperature is a known limit of the cell
+(bitcell, section Known limits), and the bench prints no figure at the crossings at -40 C either
+(design review, section Crossings).
+
+.. image:: datasheet_leakage.png
+
+The strike figures are from the strike bench. It writes a cell holding 0 and a cell holding 1 through
+the macro's own decoder and write drivers, parks the bitlines, and strikes each of the four storage
+nodes in both stored states (eight cases) at 50 fC and at 100 fC. From every case that leaves a node
+more than a tenth of VDD off its level 100 us after the strike, every other node of that cell is
+struck again with the same charge. A flip is ST on the wrong side of VDD/2 20 ns after a strike or at
+the end of the run.
+
+.. list-table:: Strike flips
+   :header-rows: 1
+
+   * - Corner
+     - 50 fC, first strike
+     - 50 fC, second strike
+     - 50 fC, nodes left wrong
+     - 100 fC, first strike
+     - 100 fC, second strike
+   * - tt
+     - 0
+     - 0
+     - 2
+     - 2
+     - 6
+   * - ss_cold
+     - 0
+     - 0
+     - 3
+     - 1
+     - 3
+   * - ff_hot
+     - 0
+     - 0
+     - 0
+     - 2
+     - 6
+   * - sf_hot
+     - 0
+     - 0
+     - 1
+     - 2
+     - 6
+   * - fs_hot
+     - 0
+     - 0
+     - 1
+     - 2
+     - 6
+
+At 100 fC a first strike flips a cell holding 1 when STB is struck up, and at every corner but
+ss_cold also when ST is struck down. The second
+strikes counted at 100 fC are struck on those flipped cells, so they add no new case. The strike
+charge without a flip therefore lies between 50 fC and 100 fC at every corner.
+
+.. image:: datasheet_strike.png
+
+Device choices
+--------------
+
+SKY130 has no high-threshold nfet, so the dual-threshold choice of the published cell is rebuilt from
+the kit's standard and low-threshold devices. The latch uses nfet_01v8 and pfet_01v8, with lengths
+chosen for leakage. The read port uses nfet_01v8_lvt for speed. Each access device has the type that
+passes the level of its node strongly, and the n access devices are lvt for write speed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type, W/L (um)
+     - Role
+     - Reason
+   * - XR1, XR2
+     - nfet_01v8_lvt, 0.42/0.15
+     - read port, RBL to VSS, gated by RWL and ST
+     - Low threshold for read speed. XR2 is gated by ST, so a held zero leaves the stack off and the
+       read bitline does not move. Minimum width to keep the load on the read bitline small, and
+       minimum length, because the stack leaks only about 0.1 nA at ff_hot.
+   * - XP1
+     - pfet_01v8, 0.42/1.0
+     - pull-up of ST, gated by N2
+     - Standard threshold and long, because it is off with the full supply across it while a zero is
+       held. It is weak, so it loses to XN1 (16 times its W/L) while a strike leaves N2 low.
+   * - XN1
+     - nfet_01v8, 1.0/0.15
+     - pull-down of ST, gated by STB
+     - Strong zero holder of ST.
+   * - XP2
+     - pfet_01v8, 1.5/0.25
+     - pull-up of STB, gated by ST
+     - Strong one holder of STB, and wins against XN2 (29 times its W/L) while a strike leaves N1 high.
+       0.25 um long for leakage.
+   * - XN2
+     - nfet_01v8, 0.42/2.0
+     - pull-down of STB, gated by N1
+     - Standard threshold and long, because it is off with the full supply across it while a zero is
+       held. Weak, so it loses to XP2.
+   * - XP3
+     - pfet_01v8, 0.42/2.0
+     - only latch device of N1, gated by STB
+     - Long, so that the leakage of XA2 to the parked WBL holds the floating N1 low against it.
+   * - XN3
+     - nfet_01v8, 0.42/4.0
+     - only latch device of N2, gated by ST
+     - Long, so that the leakage of XA4 from the parked WBLB holds the floating N2 high against it, also
+       at sf_hot, where the p device leaks least against the n device.
+   * - XA1
+     - pfet_01v8, 1.0/0.15
+     - write access of ST from WBL, gated by WWLB
+     - A p device, so a written one reaches ST at full level and turns XP2 off. Standard threshold,
+       because it is off with the full supply across it while a one is held, the state in which the
+       cell leaks most.
+   * - XA2
+     - nfet_01v8_lvt, 1.0/0.15
+     - write access of N1 from WBL, gated by WWL
+     - An n device, because N1 floats low while a zero is held. Wide and lvt, so its leakage to the
+       parked WBL holds N1 low against XP3, and a written zero reaches N1 within a 2 ns wordline pulse
+       at ss_cold.
+   * - XA3
+     - nfet_01v8_lvt, 2.0/0.15
+     - write access of STB from WBLB, gated by WWL
+     - An n device, so a written one pulls STB to VSS at full level and turns XN1 off. Wide and lvt,
+       so that a written zero lifts STB far enough to turn XN1 on within a 2 ns pulse at ss_cold.
+   * - XA4
+     - pfet_01v8, 0.42/0.18
+     - write access of N2 from WBLB, gated by WWLB
+     - A p device, because N2 floats high while a zero is held, and its leakage from the parked WBLB
+       holds N2 against XN3. Standard threshold and 0.18 um long, so that a WBLB driven low for writes
+       to other words of the column draws little charge out of N2. At 0.15 um one mismatch sample of
+       read_disturb moved N2 by 100.6 mV at fs_hot.
+   * - XC1, XC2
+     - cap_mim_m3_1, 32 fF and 43 fF
+     - ST and STB to VSS
+     - A 50 fC strike then moves ST or STB by well under half of VDD, so the holder across the cell
+       keeps the fight that it wins in every state a first strike leaves.
+
+The bitcell section of this manual gives the wiring, the stored states and the hardening in full.
+The drawn cell is 10.815 um by 8.38 um. Its image below is generated by ``layout/plot_layout.py`` from
+the GDS that ``make layout`` writes, at the revision that the bitcell section names.
+
+.. image:: rcs_bitcell_layout.png
+
+Corners and crossings
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - RC
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 125 C
+     - low
+   * - sf_hot
+     - sf
+     - 1.62 V
+     - 125 C
+     - high
+   * - fs_hot
+     - fs
+     - 1.98 V
+     - 125 C
+     - low
+
+Each row of the specification is run at the corners that it names, out of these five, and write_2ns
+and read_disturb take 30 fixed-seed mismatch samples at each corner. The shortest bench of each block
+was also run once at seven crossings that the specification's ranges allow:
+
+* ss at 1.62 V and 125 C, and ff at 1.62 V and 125 C,
+* ff at 1.98 V and -40 C, sf at 1.62 V and -40 C, and fs at 1.62 V and -40 C,
+* ss at 1.62 V and -40 C with low RC, and ff at 1.98 V and 125 C with high RC.
+
+The bitcell benches (strike, hold, leakage, write_2ns and read_disturb) ran there with the schematic
+cell, and the decoder, periphery, control and read_access benches with the extracted cell as their
+load. No crossing flips the cell at 50 fC or leaves it unwritten, and the decoder, periphery, control
+and read_access pass at all of them (read access at most 3.171 ns). At -40 C the floating levels of a
+cell holding 0 miss the project row hold_dc, and the leakage bench prints no figure there because N1
+is off its rail at the operating point. These misses are listed in ``signoff/pending``. The design
+review (section Crossings) holds the tables and names the runs.
+
+The macro contains no feedback amplifier and no self-biased block, so the specification's stability
+and start-up rows do not apply.
+
+Sources of the figures
+----------------------
+
+Every figure above is from ngspice. In every bench that contains the bitcell, the cell is extracted
+from its layout (``make layout``, then the extraction that signoff makes of
+``build/gds/rcs_bitcell.gds``, with capacitance), and every other block, kit cells included, is its
+schematic. The control bench contains only the clock and control logic, as schematics. No figure comes
+from the timed model. The runs below were made at revision cb07496, whose circuits and benches are
+those of a60536a, from the project's root after ``make netlists`` and ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - supply_tt
+     - ``signoff sim signoff/rcs_sram16x16.toml supply --corner tt --samples 0 -j 1 --out build/sheet/supply_tt``
+   * - read_access_tt
+     - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --samples 0 -j 1 --out build/sheet/read_access_tt``
+   * - read_access_vdd
+     - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --at vdd=1.62,1.98 --samples 0 -j 1 --out build/sheet/read_access_vdd``
+   * - read_access_temp
+     - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --at temp=-40,125 --samples 0 -j 1 --out build/sheet/read_access_temp``
+   * - control_C
+     - ``signoff sim signoff/rcs_sram16x16.toml control --corner C --samples 0 -j 1 --out build/sheet/control_C`` for each of the five corners
+   * - strike_C
+     - ``signoff sim signoff/rcs_sram16x16.toml strike --corner C --samples 0 -j 1 --out build/sheet/strike_C`` for each of the five corners
+   * - leakage_tt
+     - ``signoff sim signoff/rcs_sram16x16.toml leakage --corner tt --at temp=-40,27,125 --samples 0 -j 1 --out build/sheet/leakage_tt``
+   * - leakage_tt_low
+     - ``signoff sim signoff/rcs_sram16x16.toml leakage --corner tt --at temp=-20,0 --samples 0 -j 1 --out build/sheet/leakage_tt_low``
+   * - leakage_ff_hot
+     - ``signoff sim signoff/rcs_sram16x16.toml leakage --corner ff_hot --samples 0 -j 1 --out build/sheet/leakage_ff_hot``
+   * - read_window_C
+     - ``signoff sim build/sheet/window.toml read_window --corner C --samples 0 -j 1 --out build/sheet/window_C`` for each of the five corners, where ``window.toml`` includes the macro's configuration and adds the copied deck as bench read_window (neither is committed)
+   * - CI run of a60536a
+     - ``signoff run signoff/rcs_sram16x16.toml`` in the project's CI, row read_access
+
+The plots are generated by ``python3 scripts/plot_datasheet.py`` from these runs' folders under
+``build/sheet``. matplotlib is not installed on this machine, so the script draws with ImageMagick.
+The read_window runs print the same t_access_ns as the CI run of a60536a at all five corners.
+Other sections of this manual quote some of these figures from earlier revisions or from the
+schematic cell, and name their runs.

@@ -78,7 +78,8 @@ simulation of the self-test controller around the timed model in Icarus Verilog.
 
 The project needs the sign-off command `signoff`, ngspice, Magic, Netgen and KLayout (which
 `signoff` calls for DRC, LVS and extraction), Icarus Verilog and GNU patch, the SKY130 PDK under `$PDK_ROOT` (sky130A with
-sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. `signoff` is the project's
+sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. The datasheet's plots are rendered by
+ImageMagick (`magick`), because matplotlib is not installed on the project's machine. `signoff` is the project's
 sign-off: it runs the benches at the corners of the specification and holds each figure to its
 row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`.
@@ -91,9 +92,9 @@ stands in `signoff/pending`.
 | `layout/` | the Magic script that draws the bitcell and its array, and the script that plots the layout |
 | `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`) |
 | `benches/` | ngspice decks; function, patterns, supply, read_access, write_2ns, read_disturb and edges are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others are hand-written |
-| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the runner of the self-test benches (`bist_bench.py`), the bitcell search (`search_bitcell.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
+| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the runner of the self-test benches (`bist_bench.py`), the bitcell search (`search_bitcell.py`), the plots of the datasheet (`plot_datasheet.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn bitcell (kind analog), the locked limits they include, and the pending list |
 | `rtl/` | the March C- self-test controller (hand-written SystemVerilog for sky130_fd_sc_hd) |
 | `model/` | the timed SystemVerilog model of the macro |
-| `doc/` | reference manual: bitcell, timed model, self-test controller, design notes, review table |
+| `doc/` | reference manual: datasheet, bitcell, timed model, self-test controller, design notes, review table, and the datasheet's plots |
 | `tests/` | tests of the generators and measurements, the Icarus benches of the model and of the self-test controller with its reset test, the planted memory faults of the model (`tests/cases/memory_faults/`), and the planted faults (`tests/faults/`) |
