@@ -177,6 +177,12 @@ Benches
   operating point, as read_access does, and check them before they measure. All 30 samples at
   ss_cold then print fails 0 (``signoff sim write_2ns --corner ss_cold``).
 
+* The planted fault latch_p_min_length patched only the schematic of the bitcell. With the drawn cell
+  in every macro bench its fault run of revision c2fe01d read leak_hold0 at 0.235 nA, so the fault
+  was not caught. The patch now also draws XP1 at 0.15 um in the layout script and the fault
+  rebuilds the layout. A patched copy reads 15.9 nA at ff_hot (``signoff sim leakage --corner
+  ff_hot``).
+
 Run time
 ~~~~~~~~
 
@@ -626,7 +632,19 @@ draws 312 fC.
 
 The limit of 225 uA is not reached. The rest of the current is the write of one itself (WBL from
 the middle level to VDD in every column), the full discharge of every read bitline in a read of all
-ones, and the control's delay chain and latches. It stands in ``signoff/pending`` with 239.6 uA.
+ones, and the control's delay chain and latches. It stands in ``signoff/pending`` with 237.5 uA,
+the figure with the junction-free stack nodes described below.
+
+In the clean-clone run of revision c2fe01d the hold bench at ss_cold did not finish in 10 minutes.
+The equalizer gate (a nand3 of D, NA and EQE) and the park gate each have a stack node that floats
+while the driver is parked (NE1 and NE2, and NP). With their junctions, every point of the hold
+bench's sweeps at gmin 1e-19 and -40 C failed to converge directly and fell back to a transient
+operating point. Those nodes now carry no junction, and the hold bench at ss_cold takes 2 s with
+every level as before. Two other gates were tried on copies first. A nand2 of D and EQE, with WEN
+kept out of EQE in the control, converged but drew 283.5 uA in the supply bench, because the
+equalizer then stayed on for a few gate delays after WEN began to drive. With the start pulse also
+cut to half a delay cell, the park devices drove the lines back between the pulse and WEN, and the
+bench drew 265.5 uA (``signoff sim supply --corner tt`` on both copies).
 
 hold_traffic with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -196,9 +196,9 @@ def slice_top(columns, load_rows, control, read=True, directive=".nodeset"):
             lines += [f"Rrwl{word} rwl{word} low 1" for word in range(16)]
     lines.append("* columns")
     if not control:
-        lines.append("* the write enable is held high, so the equalize enable is held with it")
+        lines.append("* the write enable is held high and the lines follow the data, so nothing equalizes them")
     for column, (data, wen, pchb, so) in enumerate(columns):
-        equalize = "eqe" if control else wen
+        equalize = "eqe" if control else "low"
         lines.append(f"Xcol{column} {wordlines('wwl')} {wordlines('wwlb')} {wordlines('rwl')} {pchb} {data} {wen} "
                      f"{equalize} {so} vdd 0 rcs_column")
     lines.append("* the other columns' cells on the rows in use, holding zero, bitlines at their idle levels")

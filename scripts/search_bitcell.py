@@ -274,7 +274,7 @@ def environment(word_line="low", word_line_bar="high", data="low", enable="low")
     return ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Vlow low_in 0 0",
             "Xlow low_in 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2",
             "Xhigh low 0 0 vdrv vdrv high sky130_fd_sc_hd__inv_2",
-            f"Xwd {data} {enable} {enable} wbl wblb vdd 0 write_driver", "Xpc low rbl vdd 0 rbl_precharge",
+            f"Xwd {data} {enable} low wbl wblb vdd 0 write_driver", "Xpc low rbl vdd 0 rbl_precharge",
             "Cwbl wbl 0 16f", "Cwblb wblb 0 16f", "Crbl rbl 0 16f",
             f"Xcell {word_line} {word_line_bar} wbl wblb low rbl vdd 0 search_cell"]
 

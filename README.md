@@ -9,7 +9,7 @@ macro has no trim.
 
 ```
   RA RE WA WE D ---> input latches ---------------------------------+
-  CLK ---> CLKD delay ---> gating: EN_R EN_W WEN PCHB OLG            |
+  CLK ---> CLKD delay ---> gating: EN_R EN_W WEN EQE PCHB OLG        |
                                                                     v
    +---------------+  WWL[15:0]                    +---------------+  RWL[15:0]
    | row_decoder   |  WWLB[15:0]                   | row_decoder   |
@@ -19,7 +19,7 @@ macro has no trim.
    | 16 x rcs_column, each of 16 x rcs_bitcell, with WBL WBLB and RBL           |
    +-----^-------------------------------------------+--------------^-----------+
          |                                           |              |
-   write_driver x16 (D, WEN)                  read_sense x16   rbl_precharge x16 (PCHB)
+   write_driver x16 (D, WEN, EQE)             read_sense x16   rbl_precharge x16 (PCHB)
                                                      | SO
                                           output latch x16 (OLG) ---> Q[15:0]
 ```
