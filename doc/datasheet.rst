@@ -269,8 +269,8 @@ Electrical characteristics
      -
    * - supply current
      - tt, 1.80 V, 27 C, 50 MHz, write of all ones and read of all ones alternating
-     - 239.6 uA (limit 250 uA)
-     - supply_tt
+     - 237.5 uA (limit 250 uA)
+     - make_check
    * - leakage per bit, holding 0
      - ff_hot (ff, 1.98 V, 125 C)
      - 0.235 nA (limit 10 nA)
@@ -546,6 +546,8 @@ those of a60536a, from the project's root after ``make netlists`` and ``make lay
      - Command
    * - supply_tt
      - ``signoff sim signoff/rcs_sram16x16.toml supply --corner tt --samples 0 -j 1 --out build/sheet/supply_tt``
+   * - make_check
+     - ``make check`` on a clean clone of revision 4633376, whose driver has junction-free stack nodes (supply_tt, at revision cb07496, read 239.6 uA)
    * - read_access_tt
      - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --samples 0 -j 1 --out build/sheet/read_access_tt``
    * - read_access_vdd

@@ -169,6 +169,16 @@ are from the schematic unless they say otherwise, and name their run.
      - high
      - The strike bench prints single_flips and second_flips apart, their sum as flips_50fc, and the recovery time of every wrong node.
      - strike: the case lines of each run log.
+   * - P3
+     - The model and read_access placed t_su differently, so a perfect model could read 24 % off.
+     - high
+     - The model bench times both sides from the same address instant, 1.0 ns (the datasheet's t_su) before CLK fall. The block-simulated setup only sets where the model gives X.
+     - model: access_error_pct 8.65 at tt (``signoff sim model --corner tt``, branch of revision 07726c2). Most of it is the bench's 0.17 ns of extra address lead from its input buffers; CLK fall to Q agrees within 2.6 %.
+   * - P4
+     - model_agreement cannot catch a fault that moves the model, because both sides come from the same patched netlist.
+     - high
+     - The circuit fault narrows the read wordline driver's pull-up from 4 to 0.42 um and is caught by read_access, a transistor row.
+     - read_access at ss_cold 5.233 ns with the fault against 3.171 ns without (``signoff sim read_access --corner ss_cold`` on a patched copy); the [[fault]] entry names spec:read_access.
    * - P5
      - The CI budget was nearly spent before the new work.
      - high

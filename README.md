@@ -26,43 +26,46 @@ macro has no trim.
 
 ## Results
 
-Every figure below is from one `make check` run on a clean clone of revision de77ff7, in which
-`signoff run` ran each bench at the corners of its row. The macro's rows are from schematic
-simulations with the estimated wire loads (16 fF per bitline, 20 fF per wordline). The bitcell is
-drawn (`layout/`), and the row cell_strike_50fc is from its extracted netlist. The drawn cell is not
-yet put back into the macro, because it raises supply_current to 264.4 uA at tt (run on a copy, see
-`signoff/pending`). No figure in the table comes from the timed model. An empty cell is a
-corner that the row does not run, and the rows that are not met stand in `signoff/pending`.
+Every figure below is from one `make check` run on a clean clone of revision 4633376, in which
+`signoff run` ran each bench at the corners of its row. Every macro bench simulates the bitcell's
+extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`) in every column,
+with every other block as its schematic. The row cell_strike_50fc is from the extracted cell alone.
+model_agreement compares the timed model with that extracted read path. bist_bench and bist_reset
+are logic simulations in Icarus Verilog around the timed model, and the flow rows come from the
+stock OpenROAD flow on the self-test controller. An empty cell is a corner that the row does not
+run, and the rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| read_access (ns) | at most 5 | 2.11 | 2.74 | 1.87 | 2.31 | 1.99 |
+| read_access (ns) | at most 5 | 2.37 | 3.17 | 2.04 | 2.60 | 2.20 |
 | write_2ns (cells left unwritten, worst of 30 mismatch samples) | 0 | 0 | 0 | 0 | 0 | 0 |
 | strike_50fc (flips, first and second strikes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| cell_strike_50fc (flips, extracted cell) | 0 | 0 | 0 | 0 | 0 | 0 |
-| strike_100fc (flips, stretch) | 0 | 8 | 8 | 8 | 8 | 8 |
+| cell_strike_50fc (flips, extracted cell alone) | 0 | 0 | 0 | 0 | 0 | 0 |
+| strike_100fc (flips, stretch) | 0 | 8 | 4 | 8 | 8 | 8 |
 | strike_stuck_50fc (nodes left wrong, stretch) | 0 | 2 | 3 | 0 | 1 | 1 |
-| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 1.1 | 1.1 | 8.2 | 1.6 | 15.8 |
-| leak_hold0 (nA) | at most 10 at ff_hot | | | 0.25 | | |
+| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 8.0 | 10.1 | 16.0 | 6.6 | 12.5 |
+| leak_hold0 (nA) | at most 10 at ff_hot | | | 0.24 | | |
 | leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.013 | | | | |
-| supply_current (uA) | at most 250 at tt | 179.2 | | | | |
+| supply_current (uA) | at most 250 at tt | 237.5 | | | | |
 | function_tt (bits wrong) | 0 | 0 | | | | |
 | patterns (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_agreement (%) | at most 15 at tt | 8.65 | | | | |
+| bist_bench (wrong verdicts) | 0 | 0 | | | | |
+| bist_reset (outputs X or Z after reset) | 0 | 0 | | | | |
+| flow_route (violations) | 0 | 0 | | | | |
+| flow_setup, flow_hold (ns, worst of slow and fast with 5 % derate) | at least 0 | 2.31, 0.31 | | | | |
 | hold_dc (mV, project row) | at most 100 | 70 | 876 | 16 | 44 | 19 |
-| hold_gmin (mV, project row) | at most 10 | 0.0001 | 0.37 | 0.0000001 | 0.000001 | 0.0000005 |
-| hold_traffic (mV, project row) | at most 100 | | | 78 | 54 | |
-| edges_write, edges_read (ns, project rows) | at least 0 | | 1.38, 3.07 | 0.62, 1.32 | | |
+| hold_gmin (mV, project row) | at most 10 | 0.00003 | 0.37 | 0 | 0.000001 | 0.0000005 |
+| hold_traffic (mV, project row) | at most 100 | | | 155 | 31 | |
+| edges_write, edges_read (ns, project rows) | at least 0 | | 1.52, 3.02 | 0.67, 1.30 | | |
 | clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-That run took 3129 s of wall time for `make check` on eight cores, and 14,013 s of ngspice time
-summed over 339 runs, above the 6,000 s budget (see `signoff/pending`). It ended in SIGNOFF PASS for
-the bitcell and SIGNOFF OPEN for the macro. The row model_agreement was not in that run, and its
-bench and figures are described with the timed model (`doc/model.rst`). The rows flow_route,
-flow_setup and flow_hold have no bench yet and stand in `signoff/pending` with every other open row.
-
-The rows bist_bench (failures 0, limit 0) and bist_reset (x_after_reset 0, limit 0) were not part
-of that run. They are from `signoff sim signoff/rcs_sram16x16.toml bist --corner tt`, a logic
-simulation of the self-test controller around the timed model in Icarus Verilog.
+That run took 3167 s of wall time for `make check` on eight cores, and 12,558 s of ngspice time
+summed over 348 runs, above the 6,000 s budget (see `signoff/pending`). It ended in SIGNOFF PASS for
+the bitcell and SIGNOFF OPEN for the macro, whose open rows are hold_dc at ss_cold and hold_traffic
+at ff_hot. The planted faults (a latch p device at minimum length, a read wordline driver too
+narrow, a descending March element run upwards, and an open gate contact in the layout) were each
+caught. The datasheet (`doc/datasheet.rst`) gives the timing at each corner.
 
 ## Commands
 
@@ -78,8 +81,9 @@ simulation of the self-test controller around the timed model in Icarus Verilog.
 ## Tools
 
 The project needs the sign-off command `signoff`, ngspice, Magic, Netgen and KLayout (which
-`signoff` calls for DRC, LVS and extraction), Icarus Verilog and GNU patch, the SKY130 PDK under `$PDK_ROOT` (sky130A with
-sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. The datasheet's plots are rendered by
+`signoff` calls for DRC, LVS and extraction), Icarus Verilog and GNU patch, OpenROAD-flow-scripts
+under `$FLOW_HOME` (platform sky130hd, with its OpenROAD and Yosys), the SKY130 PDK under
+`$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3 and GNU make. The datasheet's plots are rendered by
 ImageMagick (`magick`), because matplotlib is not installed on the project's machine. `signoff` is the project's
 sign-off: it runs the benches at the corners of the specification and holds each figure to its
 row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
@@ -93,9 +97,10 @@ stands in `signoff/pending`.
 | `layout/` | the Magic script that draws the bitcell and its array, and the script that plots the layout |
 | `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`) |
 | `benches/` | ngspice decks; function, patterns, supply, read_access, write_2ns, read_disturb and edges are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others are hand-written |
-| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the runner of the self-test benches (`bist_bench.py`), the bitcell search (`search_bitcell.py`), the plots of the datasheet (`plot_datasheet.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
+| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the runner of the self-test benches (`bist_bench.py`), the model's block simulations and agreement bench (`model_bench.py`), the reader of the flow's reports (`flow_figures.py`), the bitcell search (`search_bitcell.py`), the plots of the datasheet (`plot_datasheet.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn bitcell (kind analog), the locked limits they include, and the pending list |
 | `rtl/` | the March C- self-test controller (hand-written SystemVerilog for sky130_fd_sc_hd) |
+| `flow/` | the script, settings and constraints that run the stock OpenROAD flow on the self-test controller |
 | `model/` | the timed SystemVerilog model of the macro |
 | `doc/` | reference manual: datasheet, bitcell, timed model, self-test controller, design notes, review table, and the datasheet's plots |
 | `tests/` | tests of the generators and measurements, the Icarus benches of the model and of the self-test controller with its reset test, the planted memory faults of the model (`tests/cases/memory_faults/`), and the planted faults (`tests/faults/`) |
