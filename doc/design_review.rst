@@ -153,7 +153,7 @@ are from the schematic unless they say otherwise, and name their run.
      - make check took 2035 s on eight cores and 9,000 to 11,800 s of ngspice time.
      - high
      - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches keep their tolerances and step. function, patterns, read_access and control run with device bypass and read_disturb ends with its last measure window, with every figure unchanged at tt and ss_cold.
-     - make check of revision de77ff7: 3129 s of wall time on eight cores and 14,013 s of ngspice time over 339 runs (patterns 6,318 s, read_disturb 2,249 s, write_2ns 1,843 s, control 950 s, function 911 s). The budget is not met and stands in ``signoff/pending``.
+     - make check of revision 4633376, with the drawn cell in every macro bench: 3167 s of wall time on eight cores and 12,558 s of ngspice time over 348 runs (patterns 5,013 s, read_disturb 2,386 s, write_2ns 1,619 s, read_access with its planted fault 1,023 s, function 757 s). Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
    * - C7
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
      - medium
@@ -183,7 +183,7 @@ are from the schematic unless they say otherwise, and name their run.
      - The CI budget was nearly spent before the new work.
      - high
      - See C6. The circuit fault is aimed at a short bench.
-     - make check of revision de77ff7: 3129 s of wall time on eight cores and 14,013 s of ngspice time over 339 runs (patterns 6,318 s, read_disturb 2,249 s, write_2ns 1,843 s, control 950 s, function 911 s). The budget is not met and stands in ``signoff/pending``.
+     - make check of revision 4633376, with the drawn cell in every macro bench: 3167 s of wall time on eight cores and 12,558 s of ngspice time over 348 runs (patterns 5,013 s, read_disturb 2,386 s, write_2ns 1,619 s, read_access with its planted fault 1,023 s, function 757 s). Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
 
 Crossings
 ---------
