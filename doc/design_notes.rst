@@ -564,7 +564,7 @@ WEN and the write wordline enable back by that cell, and again for one delay cel
 Each line is then charged from the middle level only. The cross-coupled pull-ups are gone, because
 they would pull both joined lines up, and the line pull-ups grew from 2 to 3 um in their place.
 
-.. list-table:: Attempts at 225 uA with the drawn cell (tt, ``signoff sim supply --corner tt``)
+.. list-table:: Attempts at 225 uA with the drawn cell (tt, ``signoff sim supply --corner tt``, schematic blocks with the extracted cell; attempts 1 and 2 on working copies before revision 274e668, attempt 3 at 274e668)
    :header-rows: 1
 
    * - Attempt
@@ -588,7 +588,7 @@ they would pull both joined lines up, and the line pull-ups grew from 2 to 3 um 
 
    * - Block
      - Revision 1c7b6b7
-     - Equalized driver
+     - Revision 274e668
    * - write drivers
      - 143.4
      - 107.1
@@ -633,7 +633,8 @@ draws 312 fC.
 The limit of 225 uA is not reached. The rest of the current is the write of one itself (WBL from
 the middle level to VDD in every column), the full discharge of every read bitline in a read of all
 ones, and the control's delay chain and latches. It stands in ``signoff/pending`` with 237.5 uA,
-the figure with the junction-free stack nodes described below.
+the figure with the junction-free stack nodes described below (``signoff sim supply --corner tt``
+at revision 33238c9, and the clean-clone ``make check`` of revision 4633376).
 
 In the clean-clone run of revision c2fe01d the hold bench at ss_cold did not finish in 10 minutes.
 The equalizer gate (a nand3 of D, NA and EQE) and the park gate each have a stack node that floats
@@ -650,7 +651,7 @@ hold_traffic with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the drawn cell, hold_traffic at ff_hot is 148.8 mV before the equalizer and 155.1 mV with it
-(``signoff sim traffic --corner ff_hot`` on revision 1c7b6b7 and on the equalized driver), against
+(``signoff sim traffic --corner ff_hot`` on revisions 1c7b6b7 and 274e668, extracted cell), against
 78 mV with the schematic cell. N2 of the cell holding 0 starts 84 mV above VDD after its write and
 settles 149 mV below VDD after 100 writes of one to other words. XA4 leaks N2 to WBLB while WBLB is
 low, and the drawn cell couples 0.30 fF from WBL into N2 (0.07 fF from WBLB), so N2 sits above VDD

@@ -158,7 +158,7 @@ are from the schematic unless they say otherwise, and name their run.
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
      - medium
      - Park is restarted by the latch gate, so WEN no longer pulses after every write and the write bitlines swing once a write. With the drawn cell, each write driver that holds a one joins its two lines for one delay cell before it drives them and again before it parks them, so each line charges from the middle level. Attempts and the split by block are in the design notes.
-     - supply: 237.5 uA at tt with the drawn cell in every column (``signoff sim supply --corner tt`` on the equalized driver), against 264.4 uA before. The 225 uA with the drawn cell is not met after three attempts and stands in ``signoff/pending``.
+     - supply: 237.5 uA at tt with the drawn cell in every column (clean-clone ``make check`` of revision 4633376, schematic blocks with the extracted cell), against 264.4 uA before. The 225 uA with the drawn cell is not met after three attempts and stands in ``signoff/pending``.
    * - P1
      - A floating node whose access device was of the type of its lone latch device could not be written.
      - critical
