@@ -624,6 +624,12 @@ The split comes from copies of the supply run's deck with a zero-volt source in 
 block, in plain ngspice. The control draws 13 uA more, because EQE (16 drivers and its wire, about
 100 fF) rises twice in every write and two more delay cells switch.
 
+The waveform of column 0 in a copy of the supply deck of revision 33238c9 (plain ngspice, tt) shows
+the scheme acting in the write at 90 ns. CLK falls at 90.2 ns, EQE rises at 90.6 ns and the lines
+meet at 0.94 and 1.00 V by 91.06 ns, when WEN rises. They reach 1.79 and 0.01 V by 91.6 ns, with the
+write wordline up at 91.3 ns. After the wordline falls at 95.0 ns and WEN at 95.8 ns, the lines meet
+again at 0.86 and 0.85 V at 96.9 ns and are parked by 97.7 ns.
+
 A first driver made its own delayed enable from two long-channel inverters in every column. Their
 slow edges drew crowbar current in the gates that they fed, and with the equalizer a column drew
 327 to 343 fC a write of one against 365 fC without it (one column of drawn cells with its driver,
