@@ -1,34 +1,46 @@
 traffic bench: a cell holding 0 and a cell holding 1 under 100 writes of the other value to other words of their columns
 
+.include $ROOT/macro/rcs_control.spice
+
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vlow low_in 0 0
 Xlow low_in 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2
 Xhigh low 0 0 vdrv vdrv high sky130_fd_sc_hd__inv_2
 
-* word 0 is written in the first window only; the next 100 windows drive the lines with no wordline
-Ven en_in 0 PWL(0 0 4n 0 4.1n {vdd} 8.1n {vdd} 8.2n 0)
-Xen en_in 0 0 vdrv vdrv en_w sky130_fd_sc_hd__buf_2
-Vwen wen_in 0 PULSE(0 {vdd} 2n 100p 100p 8n 20n 101)
-Xwen wen_in 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2
-* equalize enable as the control makes it, one delay cell before WEN rises and after it falls
-Vearly early_in 0 PULSE(0 {vdd} 1.55n 100p 100p 0.3n 20n 101)
-Xearly early_in 0 0 vdrv vdrv early sky130_fd_sc_hd__buf_2
-Xeqe_delay wen 0 0 vdrv vdrv eqe_late sky130_fd_sc_hd__clkdlybuf4s50_1
-Xeqe eqe_late early 0 0 vdrv vdrv eqe sky130_fd_sc_hd__or2_4
-Vd0 d0_in 0 PWL(0 0 15n 0 15.1n {vdd})
+* clock at 50 MHz, falling at 10 ns and every 20 ns after
+Vclk clk_in 0 PULSE({vdd} 0 10n 100p 100p 9.9n 20n 101)
+Xclk clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
+
+* word 0 is written in the first cycle, word 1 with the other value in the next 100
+Vwa0 wa0_in 0 PWL(0 0 23n 0 23.1n {vdd})
+Xwa0 wa0_in 0 0 vdrv vdrv wa0 sky130_fd_sc_hd__buf_2
+Vd0 d0_in 0 PWL(0 0 23n 0 23.1n {vdd})
 Xd0 d0_in 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
-Vd1 d1_in 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
+Vd1 d1_in 0 PWL(0 {vdd} 23n {vdd} 23.1n 0)
 Xd1 d1_in 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_2
 
-Xwdec low low low low en_w wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
+Xcontrol clk low high low low low low wa0 low low low
++ d0 d1 low low low low low low low low low low low low low low
++ ral0 ral1 ral2 ral3 wal0 wal1 wal2 wal3
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
++ en_r en_w wen eqe pchb olg vdd 0 rcs_control
+
+* loads of the 14 other columns, the idle read decoder and the output latches, with wire
+Cwen wen 0 89f
+Ceqe eqe 0 89f
+Cpchb pchb 0 61f
+Cen_r en_r 0 72f
+Colg olg 0 47f
+
+Xwdec wal0 wal1 wal2 wal3 en_w wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 vdd 0 row_decoder
 Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4
 
-Xwd0 d0 wen eqe wbl0 wblb0 vdd 0 write_driver
-Xwd1 d1 wen eqe wbl1 wblb1 vdd 0 write_driver
-Xpc0 low rbl0 vdd 0 rbl_precharge
-Xpc1 low rbl1 vdd 0 rbl_precharge
+Xwd0 dl0 wen eqe wbl0 wblb0 vdd 0 write_driver
+Xwd1 dl1 wen eqe wbl1 wblb1 vdd 0 write_driver
+Xpc0 pchb rbl0 vdd 0 rbl_precharge
+Xpc1 pchb rbl1 vdd 0 rbl_precharge
 * the 15 other cells of the column: wire of the extracted cell, 3.5 fF on each write line and 2.6 fF on rbl
 Cwbl0 wbl0 0 53f
 Cwblb0 wblb0 0 53f

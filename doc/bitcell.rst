@@ -222,6 +222,10 @@ row above the substrate tap and VSS rail, and the p devices one row in the n-wel
 tap and VDD rail. Four horizontal metal-1 tracks (ST, N2, N1, STB) run in the channel between the
 rows. ST and STB have their diffusions at the left of the cell and N1 and N2 at the right, with the
 long devices XN2, XN3, XP1 and XP3 between them.
+WBL and N2 have neighbouring n diffusions. WBL is contacted low in its diffusion and leaves on a
+metal-1 run below N2's contact, which is high in its own, so the two never face each other on
+metal 1. This holds the coupling from WBL into N2 to 0.17 fF (0.30 fF when WBL left across N2's
+contact), because WBL swings in every write of one to another word while N2 floats.
 
 The two MIM capacitors lie side by side over the n row at the drawn sizes of the schematic (XC1
 3.87 x 3.87 um, XC2 4.47 x 4.47 um). Their bottom plates are one metal-3 plate, which reaches the
@@ -275,7 +279,7 @@ Wire capacitance per cell, summed over all couplings of the line, as extracted b
    * - Line
      - fF per cell
    * - WBL
-     - 3.50
+     - 3.37
    * - WBLB
      - 3.59
    * - RBL
@@ -287,8 +291,8 @@ Wire capacitance per cell, summed over all couplings of the line, as extracted b
    * - RWL
      - 3.39
 
-A column of 16 cells therefore carries about 56 fF on WBL and WBLB and 41 fF on RBL, and a row of
-16 cells 37 to 54 fF on each word line, against the 16 fF and 20 fF estimated before the cell was
+A column of 16 cells therefore carries about 54 fF on WBL, 57 fF on WBLB and 41 fF on RBL, and a
+row of 16 cells 37 to 54 fF on each word line, against the 16 fF and 20 fF estimated before the cell was
 drawn.
 
 The layout is built and checked with these commands:

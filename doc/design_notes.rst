@@ -374,6 +374,17 @@ write_2ns and read_disturb 4,000 s for their 300 mismatch runs, and the other be
 strike, hold, leakage and cell_strike are counted from one tt run each, traffic and edges from one
 ff_hot run, and supply from its tt run. The 6,000 s of the budget is not met.
 
+A profile of the first 100 ns of patterns at tt (five cycles, plain ngspice on copies of the deck
+that ``signoff sim`` wrote at revision 4d75251) shows where the time goes. The run took 752 accepted and 129 rejected time points and 4,693 Newton iterations in 104 s, about
+22 ms an iteration for the macro's 6,400 devices. A 1 ns step limit in place of 0.2 ns left 733
+accepted points and saved 9 %, and ``itl4=30`` in place of 10 gave the same points and iterations
+to the count. The step is therefore set by the truncation error at the edges of every cycle and the
+rejected points are truncation rejections, not Newton failures, so no step or iteration setting
+halves the run. The five patterns runs and function alone take about 5,800 s in the clean-clone
+run of revision 4633376. A budget of 6,000 s over every run of ``make check`` cannot be met while
+patterns simulates its 49 cycles of the whole macro at five corners, and that row stays as the
+specification sets it. The item stands in ``signoff/pending`` with its figure.
+
 Periphery
 ---------
 
@@ -656,15 +667,52 @@ bench drew 265.5 uA (``signoff sim supply --corner tt`` on both copies).
 hold_traffic with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the drawn cell, hold_traffic at ff_hot is 148.8 mV before the equalizer and 155.1 mV with it
+With the drawn cell, hold_traffic at ff_hot was 148.8 mV before the equalizer and 155.1 mV with it
 (``signoff sim traffic --corner ff_hot`` on revisions 1c7b6b7 and 274e668, extracted cell), against
 78 mV with the schematic cell. N2 of the cell holding 0 starts 84 mV above VDD after its write and
-settles 149 mV below VDD after 100 writes of one to other words. XA4 leaks N2 to WBLB while WBLB is
-low, and the drawn cell couples 0.30 fF from WBL into N2 (0.07 fF from WBLB), so N2 sits above VDD
-while WBL is high and that leakage grows. The bench holds WEN high for 8 ns of every 20 ns, longer
-than the macro's write (WEN falls 1.14 ns after a 3.88 ns window at tt). sf_hot is met at 27.6 mV.
-The row stands in ``signoff/pending``. Moving the N2 wire away from WBL in the layout is the next
-step.
+settled 149 mV below VDD after 100 writes of one to other words. XA4 leaks N2 to WBLB while WBLB is
+low, and the drawn cell coupled 0.30 fF from WBL into N2 (0.07 fF from WBLB), so N2 sits above VDD
+while WBL is high, XA4 conducts from N2 and that leakage grows. sf_hot was met at 27.6 mV.
+
+Two faults were found and mended.
+
+* The bench held WEN high for 8 ns of every 20 ns from a pulse source, more than twice the macro's
+  write at ff_hot. WEN is high for 3.43 ns at ff_hot, 5.61 ns at sf_hot and 7.0 ns at ss_cold
+  (``signoff sim control --corner ss_cold,ff_hot,sf_hot`` at revision 4d75251, from the rise of WEN
+  after CLK fall to its fall after the write window). The bench now takes CLK at 50 MHz into
+  ``rcs_control``, which latches the address and data and drives WEN, EQE and the write decoder's
+  enable as in the macro. The first cycle writes word 0 and the next 100 write the other value to
+  word 1.
+* WBL left its n diffusion on metal 1 across N2's contact. It now leaves low in its diffusion, N2
+  leaves high in its own, and the coupling is 0.17 fF (``signoff extract signoff/rcs_bitcell.toml``).
+
+.. list-table:: hold_traffic (``signoff sim traffic``, extracted cell)
+   :header-rows: 1
+
+   * - Bench and cell
+     - ff_hot (mV)
+     - sf_hot (mV)
+     - Run
+   * - WEN from a pulse source, WBL across N2
+     - 155.1
+     - 27.6
+     - revision 274e668
+   * - WEN from the control, WBL across N2
+     - 106.9
+     - 24.2
+     - working copy of revision 4d75251 with the new bench
+   * - WEN from the control, WBL clear of N2
+     - 64.8
+     - 28.1
+     - working copy with both changes
+
+The waveform of the new bench at ff_hot, read once over its first 130 ns on a copy that saves the
+control's outputs, shows CLK falling at 10.2 ns, WEN high from 10.96 to 14.76 ns and word 0's
+write wordline from 10.88 to 13.97 ns. Every later cycle raises word 1's wordline, WBL rises and
+WBLB falls, and N2 of the cell holding 0 moves from 2.077 V at 20 ns to 1.987 V at 129 ns.
+
+With the control in the bench a run takes 520 s at ff_hot in place of about 100 s. A 0.5 ns step
+limit in place of 0.1 ns gave 64.1 mV in 467 s, so the step limit stays.
 
 Timed model
 -----------

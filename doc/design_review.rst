@@ -47,8 +47,8 @@ First review
    * - R6
      - Floating nodes drift while the column takes writes of the other value.
      - high
-     - The write drivers drive data only while WEN is high, and park otherwise.
-     - traffic: traffic_dev_mv 78 (ff_hot) and 54 (sf_hot) after 100 writes of the other value.
+     - The write drivers drive data only while WEN is high, and park otherwise. The traffic bench takes WEN, EQE and the write wordline enable from the control at 50 MHz, and WBL leaves the drawn cell clear of N2's contact, so a write of one no longer kicks N2 above VDD.
+     - traffic: traffic_dev_mv 64.8 (ff_hot) and 28.1 (sf_hot) after 100 writes of the other value, extracted cell (``signoff sim traffic`` on a working copy of revision 4d75251 with both changes).
    * - R7
      - A strike on the node that gates a lone device leaves two nodes wrong, and gmin restores them in simulation.
      - high

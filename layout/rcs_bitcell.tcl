@@ -252,9 +252,12 @@ set y_bl_n [expr {$yn - 0.21}]
 mcon $x_wblb_n $y_bl_n
 hwire m1 $y_bl_n $x_wblb_n $x_wblbcol
 via1 $x_wblbcol $y_bl_n
-mcon $x_wbl_n $y_bl_n
-hwire m1 $y_bl_n $x_wbl_n $x_wblcol
-via1 $x_wblcol $y_bl_n
+# WBL leaves low in its diffusion and N2 high in its own, so a write of one to
+# another word does not kick N2 above VDD
+set y_wbl_n [expr {$yn - 0.89}]
+mcon $x_wbl_n $y_wbl_n
+hwire m1 $y_wbl_n $x_wbl_n $x_wblcol
+via1 $x_wblcol $y_wbl_n
 set y_wblb_p [expr {$yp + 0.21}]
 mcon $x_wblb_p $y_wblb_p
 hwire m1 $y_wblb_p $x_wblb_p $x_wblbcol
@@ -315,8 +318,7 @@ hwire m1 $t_n1 $x_xn2 $x_n1_n
 # N2
 set x_xp1 [expr {[gx XP1] - 0.2}]
 gate_to XP1 $x_xp1 $t_n2
-vwire li $x_n2_n [expr {$yn - 0.3}] [expr {$yn - 0.685}]
-strip_to $x_n2_n [expr {$yn - 0.6}] $t_n2
+strip_to $x_n2_n [expr {$yn - 0.2}] $t_n2
 vwire li $x_n2_p [expr {$t_n2 - 0.085}] [expr {$yp + 0.1}]
 mcon $x_n2_p $t_n2
 hwire m1 $t_n2 $x_xp1 $x_n2_n
