@@ -317,11 +317,11 @@ The layout is built and checked with these commands:
 
 .. image:: rcs_bitcell_layout.png
 
-All figures of this section and the image are from the layout, made at revision 281319b by
-``make layout``, ``signoff run signoff/rcs_bitcell.toml --only drc,lvs,faults``, ``signoff extract
-signoff/rcs_bitcell.toml`` and ``layout/plot_layout.py``. That run found no DRC violation in
-either cell, matched 14 devices (12 transistors and 2 MIM capacitors) and 8 ports in the cell and
-56 devices and 14 ports in the array, and caught the planted fault
-(``tests/faults/layout_open_xp1_gate.patch``, the gate contact of XP1 left out) in LVS. The
-cell_strike_50fc row was not run in that run. In the clean-clone ``make check`` of revision de77ff7
-the extracted cell alone had no flip at 50 fC, first or second strike, at any of the five corners.
+All figures of this section and the image are from the layout, made at revision b23b80e by
+``make layout``, ``signoff run signoff/rcs_bitcell.toml``, ``signoff extract
+signoff/rcs_bitcell.toml`` and ``layout/plot_layout.py``. That run ended in SIGNOFF PASS. It found
+no DRC violation in either cell, matched 14 devices (12 transistors and 2 MIM capacitors) and 8
+ports in the cell and 56 devices and 14 ports in the array, caught the planted fault
+(``tests/faults/layout_open_xp1_gate.patch``, the gate contact of XP1 left out) in LVS, and gave
+no flip at 50 fC, first or second strike, at any of the five corners in the extracted cell alone
+(cell_strike_50fc).
