@@ -641,6 +641,14 @@ meet at 0.94 and 1.00 V by 91.06 ns, when WEN rises. They reach 1.79 and 0.01 V 
 write wordline up at 91.3 ns. After the wordline falls at 95.0 ns and WEN at 95.8 ns, the lines meet
 again at 0.86 and 0.85 V at 96.9 ns and are parked by 97.7 ns.
 
+The periphery bench makes EQE from WEN through one delay cell only, so it shows the second half of
+the scheme. Its waveform at tt, read once on a copy of revision b23b80e that writes out WEN, EQE,
+WBL and WBLB (``signoff sim periphery --corner tt``), has WEN high from 8.16 to 16.18 ns for a
+write of one. The lines reach 1.64 and 0.04 V by 8.6 ns and stay there while EQE is high from
+8.64 ns, because the driver's own data gates the equalizer. After WEN falls the lines meet at 0.83
+and 0.81 V by 17.0 ns and are parked by 18.0 ns. In the write of zero at 28.16 ns neither line
+moves.
+
 A first driver made its own delayed enable from two long-channel inverters in every column. Their
 slow edges drew crowbar current in the gates that they fed, and with the equalizer a column drew
 327 to 343 fC a write of one against 365 fC without it (one column of drawn cells with its driver,
