@@ -34,10 +34,11 @@ class Arithmetic(unittest.TestCase):
         with self.assertRaises(model_bench.BenchError):
             model_bench.clock_to_q_ps(380e-12, -560e-12, 220e-12)
 
-    def test_ramp_from_the_10_to_90_time(self):
-        self.assertAlmostEqual(model_bench.full_ramp(0.8e-10), 1e-10)
+    def test_event_moved_back_by_its_error(self):
+        self.assertAlmostEqual(model_bench.moved(2.8, 50e-12), 2.75)
+        self.assertAlmostEqual(model_bench.moved(2.8, -50e-12), 2.85)
         with self.assertRaises(model_bench.BenchError):
-            model_bench.full_ramp(-1e-10)
+            model_bench.moved(2.8, float("nan"))
 
 
 class Parsing(unittest.TestCase):
