@@ -3,7 +3,7 @@
 module model_access_tb #(
     parameter real T_SU_PS = 1000.0,
     parameter real T_HOLD_PS = 300.0,
-    parameter real T_CLK_Q_PS = 1163.0,
+    parameter real T_CLK_Q_PS = 1175.0,
     parameter real T_CLK_HIGH_MIN_PS = 10000.0,
     parameter real T_CLK_LOW_MIN_PS = 10000.0,
     parameter real ADDRESS_SETUP_PS = 1000.0

@@ -209,7 +209,7 @@ least rated phase and not a limit of the circuit. The control bench also holds C
 a write, and WEN and the write wordline enable are low by then at every corner (row clock_stop).
 
 The rated t_clk_q is read access less the 1.0 ns setup. The timed model takes its own CLK fall to Q
-from block simulations (the model document gives 1.163 ns at tt). At the pins it is
+from block simulations (the model document gives 1.175 ns at tt). At the pins it is
 0.15 to 0.22 ns shorter, because in the read_access bench the address source edge ends 1.0 ns before
 the clock source edge starts, and the two pass different buffers into different loads. The pin figures
 come from a copy of the read_access deck (runs read_window_C) that saves v(clk) and v(q), and adds a fifth

@@ -39,7 +39,7 @@ below and can be overridden per instance.
      - hold of every input after CLK fall
      - the control bench's latch hold, at most 0.219 ns at the crossings (design review, crossings of the decoder, periphery and control), rounded up
    * - ``T_CLK_Q_PS``
-     - 1163
+     - 1175
      - CLK fall to Q valid in a read cycle
      - the sum of the three block delays of the model bench at tt (see below)
    * - ``T_CLK_HIGH_MIN_PS``
@@ -58,7 +58,9 @@ Parameters from block simulations
 ---------------------------------
 
 The bench ``model`` (``scripts/model_bench.py``) makes the parameters at the corner of its run from
-three block simulations on the run's netlist, in which the bitcell is the extracted drawn cell.
+three block simulations on the run's netlist, in which the bitcell is the extracted drawn cell and
+every other block is its schematic. Every block input is driven through a kit cell from a source
+with 0.1 ns edges, and every block output carries its next stage.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +72,19 @@ three block simulations on the run's netlist, in which the bitcell is the extrac
      - input latches and control (``macro/rcs_control.spice``), read decoder, RA0 rising t_su before CLK fall from the operating point with word 0 addressed, RWL0 and RWL1 loaded by 16 cells each and PCHB by 16 precharge devices
      - CLK fall to RWL1
    * - column
-     - the critical column with word 0 holding 0 and words 1 to 15 holding 1, so the other 15 read stacks leak, a read of word 1 with RWL1 and PCHB driven as ramps of the decode block's 10 to 90 % edges at its times, SO loaded by an output latch
+     - the critical column with word 0 holding 0 and words 1 to 15 holding 1, so the other 15 read stacks leak, a read of word 1. The read decoder drives every RWL of the column, with word 1 addressed through a ``sky130_fd_sc_hd__buf_2`` and EN_R driven by a ``sky130_fd_sc_hd__inv_4``, and RWL1 also carries the other 15 cells of row 1. PCHB comes from a ``sky130_fd_sc_hd__buf_8`` loaded by 16 precharge devices and OLG from a ``sky130_fd_sc_hd__inv_4`` loaded by 16 output latches, as in the control. SO is loaded by an output latch.
      - RWL1 to SO
    * - latch
-     - ``sky130_fd_sc_hd__dlxtp_1`` held open by OLG as in a read cycle, SO a ramp of the column's edge, Q loaded by a kit flip-flop as in read_access
+     - ``sky130_fd_sc_hd__dlxtp_1`` held open by OLG as in a read cycle, SO driven by a ``read_sense`` cell whose RBL falls through a ``sky130_fd_sc_hd__buf_1``, Q loaded by a kit flip-flop as in read_access
      - SO to Q
+
+The column sees the macro's order of events, with PCHB rising ahead of RWL1 by the time that the
+decode block measures between their VDD/2 crossings (``pchb_to_rwl_ps``). The delays of the
+column's drivers are known only after a run, so the bench runs the column twice, the second time
+with the PCHB source moved by the error of the first, and prints the remaining error
+(``column_pchb_error_ps``). The latch block takes SO from the sense cell itself, because no kit
+inverter has the 0.84 um and 0.42 um devices of its output stage. The bench prints the 10 to 90 %
+edges of RWL1, PCHB and SO in both blocks that have them, so the edges can be compared.
 
 Every delay is taken between crossings of VDD/2. ``T_CLK_Q_PS`` is the sum of the three delays,
 rounded to the picosecond, which is the model's time precision. ``T_SU_PS`` is the t_su of the
@@ -90,7 +100,8 @@ on the same netlist. Both accesses are timed from the change of the read address
 ``access_error_pct`` is 100 times the difference of the two over the transistor access, and
 ``clk_q_error_pct`` is the same for CLK fall to Q. The row model_agreement holds
 ``access_error_pct`` to 15 % at tt. The bench fails when a measurement is missing, a cell loses its
-state, the wrong read wordline rises, or the model reads wrongly or flags a violation.
+state, the wrong read wordline rises in the decode or the column block, PCHB is more than 5 ps off
+its place, or the model reads wrongly or flags a violation.
 
 Note that in the read_access bench the address reaches the macro about 1.17 ns before CLK fall, and
 not 1.0 ns, because the bench's kit buffers delay CLK by about 0.17 ns more than RA0
@@ -109,33 +120,49 @@ so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is 
      - 605.7
      - 315.2
    * - column (ps)
-     - 560.6
-     - 936.9
-     - 373.8
+     - 572.1
+     - 954.7
+     - 382.1
    * - latch (ps)
-     - 220.8
-     - 386.4
-     - 156.9
+     - 221.1
+     - 388.5
+     - 156.0
    * - ``T_CLK_Q_PS``
-     - 1163
-     - 1929
-     - 846
+     - 1175
+     - 1949
+     - 853
    * - address_to_predecode (ps)
      - 373.7
      - 617.7
      - 287.2
+   * - PCHB ahead of RWL1 (ps)
+     - 206.3
+     - 323.5
+     - 170.0
+   * - RWL1 edge, decode and column (ps)
+     - 184.7, 184.2
+     - 270.3, 270.4
+     - 153.3, 152.2
+   * - PCHB edge, decode and column (ps)
+     - 54.1, 46.3
+     - 70.1, 67.4
+     - 53.0, 46.6
+   * - SO edge, column and latch (ps)
+     - 37.8, 36.2
+     - 50.5, 48.6
+     - 35.4, 30.1
    * - model access (ns)
-     - 2.163
-     - 2.929
-     - 1.846
+     - 2.175
+     - 2.949
+     - 1.853
    * - transistor access (ns)
      - 2.368
      - 3.171
      - 2.036
    * - ``access_error_pct``
-     - 8.65
-     - 7.64
-     - 9.31
+     - 8.14
+     - 7.01
+     - 8.97
    * - transistor setup at the pins (ns)
      - 1.174
      - 1.216
@@ -145,15 +172,17 @@ so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is 
      - 1.956
      - 0.868
    * - ``clk_q_error_pct``
-     - 2.58
-     - 1.36
-     - 2.50
+     - 1.57
+     - 0.33
+     - 1.69
 
-The figures come from ``signoff sim signoff/rcs_sram16x16.toml model --corner CORNER`` at tt,
-ss_cold and ff_hot on the sources of revision 355db4c. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300
-and both clock minimums 10000 at every corner. The row model_agreement runs the bench at tt alone,
-where its four decks take about 180 s of ngspice time on a loaded machine, about 140 s of it in the
-read_access deck.
+The figures come from ``signoff sim signoff/rcs_sram16x16.toml model --corner tt,ss_cold,ff_hot -j 3``
+on the sources of revision c3c3cb1, with the schematic blocks and the extracted bitcell. On
+revision 4d75251 the column block drove RWL1 and PCHB as ramps of the decode block's edges and the
+latch block drove SO as a ramp, and the same run gave 560.6 ps for the column, 220.8 ps for the
+latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300 and both
+clock minimums 10000 at every corner. The row model_agreement runs the bench at tt alone, where its
+five ngspice runs (the column twice) take about 120 s, about 80 s of it in the read_access deck.
 
 Unknown results
 ---------------

@@ -238,8 +238,8 @@ def latch_deck(rbl_at):
 
 def column_run(folder, enable_at, pchb_at):
     return measures(ngspice(folder, "column", column_deck(enable_at, pchb_at)),
-                    ["rwl_mid", "rwl_low", "rwl_high", "pchb_mid", "pchb_low", "pchb_high", "so_mid", "so_low", "so_high",
-                     "zero_st", "one_st", "wrong_row"], "column")
+                    ["rwl_mid", "rwl_low", "rwl_high", "pchb_mid", "pchb_low", "pchb_high", "so_mid", "so_low",
+                     "so_high", "zero_st", "one_st", "wrong_row"], "column")
 
 
 def access_deck(deck_text):
