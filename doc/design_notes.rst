@@ -600,40 +600,54 @@ they would pull both joined lines up, and the line pull-ups grew from 2 to 3 um 
    * - Block
      - Revision 1c7b6b7
      - Revision 274e668
+     - Revision b23b80e
    * - write drivers
      - 143.4
      - 107.1
+     - 105.1
    * - control
      - 47.6
      - 60.6
+     - 60.7
    * - precharge
      - 37.5
+     - 37.3
      - 37.3
    * - output latches
      - 11.0
      - 11.7
+     - 11.7
    * - sense
      - 9.9
      - 10.2
+     - 10.1
    * - write decoder
+     - 9.1
      - 9.1
      - 9.1
    * - read decoder
      - 4.8
      - 4.8
+     - 4.8
    * - array
      - 1.0
+     - 0.4
      - 0.4
    * - sum on the copy
      - 264.3
      - 241.2
+     - 239.3
    * - supply.idd_ua of the bench
      - 264.4
      - 239.6
+     - 237.7
 
 The split comes from copies of the supply run's deck with a zero-volt source in the VDD of every
-block, in plain ngspice. The control draws 13 uA more, because EQE (16 drivers and its wire, about
-100 fF) rises twice in every write and two more delay cells switch.
+block, in plain ngspice. The control draws 13 uA more at revision 274e668, because EQE (16 drivers
+and its wire, about 100 fF) rises twice in every write and two more delay cells switch. The last
+column is the circuit as built, with the junction-free stack nodes of the write driver and WBL
+routed clear of N2 in the drawn cell (``signoff sim supply --corner tt`` and its split copy at
+revision b23b80e, whose circuits and benches of the supply are those of dc2adaa).
 
 The waveform of column 0 in a copy of the supply deck of revision 33238c9 (plain ngspice, tt) shows
 the scheme acting in the write at 90 ns. CLK falls at 90.2 ns, EQE rises at 90.6 ns and the lines
