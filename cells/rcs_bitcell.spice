@@ -8,7 +8,7 @@ XA4 N2 WWLB WBLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=
 
 * latch
 XP1 ST N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, loses to xn1 while n2 is left low
-XN1 ST STB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong zero holder of st
+XN1 ST STB VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ strong zero holder of st, 1.25 wide so a zero written at ss_cold falls before xn3 drains n2
 XP2 STB ST VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong one holder of stb, l above 0.15 for leakage
 XN2 STB N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, loses to xp2 while n1 is left high
 XP3 N1 STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lone device of n1, long so xa2 outleaks it

@@ -39,7 +39,7 @@ Devices
      - ST, N2, VDD
      - pull-up of ST
    * - XN1
-     - nfet_01v8, 1.0/0.15
+     - nfet_01v8, 1.25/0.15
      - ST, STB, VSS
      - pull-down of ST
    * - XP2
@@ -121,6 +121,13 @@ access devices, which turns off XN2 and XP1, so nothing opposes ST and STB until
 write. XA2 and XA3 are lvt, so the held zero of N1 and the written one of STB arrive at ss_cold within a
 2 ns wordline pulse.
 
+After the pulse XN3 starts to drain N2 while ST is still above its threshold, so XN1 must pull ST down
+before N2 falls far enough to turn XP1 on. At ss_cold STB arrives only about 0.84 V high, and XN1 is
+1.25 um wide for that race. It is no wider, because a wider XN1 also pulls ST down faster while a
+strike holds STB up with a one stored, and because a 50 fC strike on ST holding zero must still move
+ST by 0.3 V for the strike bench to accept that it landed (0.33 V at tt with 1.25 um, 0.28 V with
+1.5 um, extracted cell).
+
 Hardening
 ---------
 
@@ -132,7 +139,7 @@ N1's pull-up is gated by STB and N2's pull-down by ST. A strike on a floating no
 gates its lone device, can therefore leave at most that one floating node wrong, and at -40 C nothing
 restores it for seconds or more. The devices that a floating node gates lose every fight that a wrong
 floating node starts. With N1 left high, XN2 loses to XP2, which has 29 times its W/L, and with N2 left
-low, XP1 loses to XN1, which has 16 times its W/L. Both fights stay won with N1 and N2 both wrong.
+low, XP1 loses to XN1, which has 20 times its W/L. Both fights stay won with N1 and N2 both wrong.
 
 ST and STB carry a MIM capacitor each. A 50 fC strike then moves ST or STB by less than half of the
 supply, so the holder across the cell keeps the gate drive with which it wins its fight. A strike on ST

@@ -413,11 +413,12 @@ passes the level of its node strongly, and the n access devices are lvt for writ
      - pfet_01v8, 0.42/1.0
      - pull-up of ST, gated by N2
      - Standard threshold and long, because it is off with the full supply across it while a zero is
-       held. It is weak, so it loses to XN1 (16 times its W/L) while a strike leaves N2 low.
+       held. It is weak, so it loses to XN1 (20 times its W/L) while a strike leaves N2 low.
    * - XN1
-     - nfet_01v8, 1.0/0.15
+     - nfet_01v8, 1.25/0.15
      - pull-down of ST, gated by STB
-     - Strong zero holder of ST.
+     - Strong zero holder of ST. 1.25 um wide, so that a zero written at ss_cold, which leaves STB
+       only a threshold below VDD, pulls ST down before XN3 drains N2 and turns XP1 on.
    * - XP2
      - pfet_01v8, 1.5/0.25
      - pull-up of STB, gated by ST

@@ -77,7 +77,7 @@ first (XA2 1.0/0.15 lvt, XA4 0.42/0.15, XP3 0.42/2, XN3 0.42/4), because with XA
    * - strong holders (XP2 1.0/0.15, XN1 1.0/0.15), 40 fF MIM on ST and STB
      - 0, 0, 0, 0, 0
      - a one is not written at ss_cold
-   * - strong holders, 32 fF and 43 fF MIM, p access on ST, n access on STB (the cell as built)
+   * - strong holders, 32 fF and 43 fF MIM, p access on ST, n access on STB (the cell as built, before XN1 was widened to 1.25 um)
      - 0, 0, 0, 0, 0
      - all written
 
@@ -105,6 +105,62 @@ While sizing, the search first wrote its PWL times with six digits, so the point
 at 100.03 us coincided and ngspice dropped the strike. The search then reported no second flip, and the
 strike bench, which checks the peak of every struck node, found 8 at tt. The times are now written with
 twelve digits.
+
+A written zero at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone ``make check`` of revision a73b0ff, write_2ns at ss_cold left the cell of mismatch
+sample 9 unwritten. 47 ns after its write of zero, 15 ns after the wordline closed, ST was 0.86 V and
+rising and STB was 0.84 V. write_2ns had passed at every corner in the clean-clone run of revision
+4633376, before revision b23b80e moved the WBL and N2 contacts of the drawn cell. The waveform of the
+CI deck, rerun in plain ngspice, shows the cause. At the end of the 2 ns pulse ST was 1.02 V, STB
+0.84 V (a threshold below VDD) and N2 1.55 V. XN1, whose gate is STB, pulled ST down slowly, while
+XN3, gated by ST, drained N2 to 0.9 V within 2 ns and turned XP1 on, which lifted ST back from 0.74 V.
+In the other 29 samples ST crossed half of VDD 1.6 to 4.3 ns after the wordline rose (median 2.77 ns),
+so most writes of zero at ss_cold were decided by this race after the pulse had ended.
+
+The knobs were tried on copies of the 30 ss_cold decks of that run, with the sizes of the extracted
+cell edited. The figure is the slowest crossing of ST through half of VDD after the wordline rose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Slowest crossing (ns)
+     - Cells unwritten
+   * - none
+     - 5.58
+     - 1
+   * - XN3 6 um long
+     - 6.21
+     - 0, but ST still 0.60 V at 47 ns in sample 9
+   * - XP1 1.5 um long
+     - 5.55
+     - 0
+   * - XA1 2 um wide
+     - 4.76
+     - 0
+   * - XN1 1.25 um wide
+     - 3.58
+     - 0
+   * - XN1 1.5 um wide
+     - 2.77
+     - 0
+
+The longer XN3 adds its gate capacitance to ST and slows every write. XA1 cannot be widened without
+raising the cell, because its gate contact and WWLB run just below the n-well tap. With XN1 at 1.5 um,
+drawn and extracted, a 50 fC strike on ST holding zero moved ST by 0.28 V at tt (cell_strike), below
+the 0.3 V by which the strike benches judge that a strike landed.
+
+Fix: XN1 is 1.25 um wide in the schematic and the layout. With the extracted cell,
+``signoff sim write_2ns --corner ss_cold`` writes every cell of the 30 samples, the slowest crossing
+is 3.26 ns and the median 2.10 ns, and the other four corners write every cell of their 30 samples. A
+second draw of 60 samples (``--samples 60 --seed 2``) gave a median of 3.01 ns and a slowest crossing
+of 5.50 ns with the old cell, and 2.11 ns and 3.23 ns with the new one, every cell written in both.
+strike at the five corners still prints no flip at 50 fC, nodes left wrong 2, 3, 0, 1 and 1, and
+100 fC flips 8, 4, 8, 8 and 8. The smallest move of a struck node is 0.33 V (ST holding zero, tt).
+hold prints dc_dev_mv 70, 876, 13, 44 and 18 and leakage leak_hold0 0.235 nA at ff_hot. These runs
+were made on the tree of revision REVISION_XN1.
 
 Floating N1 at -40 C
 ~~~~~~~~~~~~~~~~~~~~

@@ -132,7 +132,7 @@ are from the schematic unless they say otherwise, and name their run.
    * - C2
      - A second strike flipped a cell that a first strike left with a wrong node.
      - high
-     - Second strikes from every state left wrong 100 us after a first strike, counted in flips_50fc. The holders that a floating node gates lose by W/L ratios of 16 and 29, and MIM charge on ST and STB keeps a strike below half of VDD.
+     - Second strikes from every state left wrong 100 us after a first strike, counted in flips_50fc. The holders that a floating node gates lose by W/L ratios of 20 and 29, and MIM charge on ST and STB keeps a strike below half of VDD.
      - strike: second_flips_50fc 0 at all five corners. Nodes left wrong 100 us after a first strike: 2 (tt), 3 (ss_cold), 0 (ff_hot), 1 (sf_hot) and 1 (fs_hot); their recovery times are in the bitcell document.
    * - C3
      - A latch device was nfet_01v8_lvt.

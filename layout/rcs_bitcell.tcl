@@ -4,7 +4,7 @@ set size(XA2) {1.0 0.15}
 set size(XA3) {2.0 0.15}
 set size(XA4) {0.42 0.18}
 set size(XP1) {0.42 1.0}
-set size(XN1) {1.0 0.15}
+set size(XN1) {1.25 0.15}
 set size(XP2) {1.5 0.25}
 set size(XN2) {0.42 2.0}
 set size(XP3) {0.42 2.0}
