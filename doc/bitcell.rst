@@ -288,7 +288,7 @@ Wire capacitance per cell, summed over all couplings of the line, as extracted b
    * - WBL
      - 3.37
    * - WBLB
-     - 3.59
+     - 3.58
    * - RBL
      - 2.55
    * - WWL
@@ -324,7 +324,7 @@ The layout is built and checked with these commands:
 
 .. image:: rcs_bitcell_layout.png
 
-All figures of this section and the image are from the layout, made at revision b23b80e by
+All figures of this section and the image are from the layout, made at revision 9be2256 by
 ``make layout``, ``signoff run signoff/rcs_bitcell.toml``, ``signoff extract
 signoff/rcs_bitcell.toml`` and ``layout/plot_layout.py``. That run ended in SIGNOFF PASS. It found
 no DRC violation in either cell, matched 14 devices (12 transistors and 2 MIM capacitors) and 8

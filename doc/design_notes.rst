@@ -160,7 +160,7 @@ of 5.50 ns with the old cell, and 2.11 ns and 3.23 ns with the new one, every ce
 strike at the five corners still prints no flip at 50 fC, nodes left wrong 2, 3, 0, 1 and 1, and
 100 fC flips 8, 4, 8, 8 and 8. The smallest move of a struck node is 0.33 V (ST holding zero, tt).
 hold prints dc_dev_mv 70, 876, 13, 44 and 18 and leakage leak_hold0 0.235 nA at ff_hot. These runs
-were made on the tree of revision REVISION_XN1.
+were made on the tree of revision 9be2256.
 
 Floating N1 at -40 C
 ~~~~~~~~~~~~~~~~~~~~
