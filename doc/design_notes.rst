@@ -161,6 +161,8 @@ strike at the five corners still prints no flip at 50 fC, nodes left wrong 2, 3,
 100 fC flips 8, 4, 8, 8 and 8. The smallest move of a struck node is 0.33 V (ST holding zero, tt).
 hold prints dc_dev_mv 70, 876, 13, 44 and 18 and leakage leak_hold0 0.235 nA at ff_hot. These runs
 were made on the tree of revision 9be2256.
+The clean-clone ``make check`` of revision a178a93 then left no cell unwritten in the 30 samples of
+any corner and printed the same strike figures.
 
 Floating N1 at -40 C
 ~~~~~~~~~~~~~~~~~~~~
@@ -436,8 +438,8 @@ that ``signoff sim`` wrote at revision 4d75251) shows where the time goes. The r
 accepted points and saved 9 %, and ``itl4=30`` in place of 10 gave the same points and iterations
 to the count. The step is therefore set by the truncation error at the edges of every cycle and the
 rejected points are truncation rejections, not Newton failures, so no step or iteration setting
-halves the run. The five patterns runs and function alone take about 5,800 s in the clean-clone
-run of revision 4633376. A budget of 6,000 s over every run of ``make check`` cannot be met while
+halves the run. The five patterns runs and function alone take about 5,500 s in the clean-clone
+run of revision a178a93. A budget of 6,000 s over every run of ``make check`` cannot be met while
 patterns simulates its 49 cycles of the whole macro at five corners, and that row stays as the
 specification sets it. The item stands in ``signoff/pending`` with its figure.
 
@@ -727,9 +729,9 @@ draws 312 fC.
 
 The limit of 225 uA is not reached. The rest of the current is the write of one itself (WBL from
 the middle level to VDD in every column), the full discharge of every read bitline in a read of all
-ones, and the control's delay chain and latches. It stands in ``signoff/pending`` with 237.5 uA,
-the figure with the junction-free stack nodes described below (``signoff sim supply --corner tt``
-at revision 33238c9, and the clean-clone ``make check`` of revision 4633376).
+ones, and the control's delay chain and latches. It stands in ``signoff/pending`` with 237.3 uA,
+the figure of the clean-clone ``make check`` of revision a178a93, with the junction-free stack nodes
+described below (237.5 uA in ``signoff sim supply --corner tt`` at revision 33238c9).
 
 In the clean-clone run of revision c2fe01d the hold bench at ss_cold did not finish in 10 minutes.
 The equalizer gate (a nand3 of D, NA and EQE) and the park gate each have a stack node that floats

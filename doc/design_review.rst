@@ -153,17 +153,17 @@ are from the schematic unless they say otherwise, and name their run.
      - make check took 2035 s on eight cores and 9,000 to 11,800 s of ngspice time.
      - high
      - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches keep their tolerances and step. function, patterns, read_access and control run with device bypass and read_disturb ends with its last measure window, with every figure unchanged at tt and ss_cold.
-     - make check of revision 4633376, with the drawn cell in every macro bench: 3167 s of wall time on eight cores and 12,558 s of ngspice time over 348 runs (patterns 5,013 s, read_disturb 2,386 s, write_2ns 1,619 s, read_access with its planted fault 1,023 s, function 757 s). Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
+     - make check of revision a178a93, with the drawn cell in every macro bench: 2877 s of wall time on eight cores and 12,314 s of ngspice time over 348 runs (patterns 4,782 s, read_disturb 1,832 s, write_2ns 1,496 s, traffic 1,135 s, read_access with its planted fault 930 s, function 692 s). Revision 4633376 took 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
    * - C7
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
      - medium
      - Park is restarted by the latch gate, so WEN no longer pulses after every write and the write bitlines swing once a write. With the drawn cell, each write driver that holds a one joins its two lines for one delay cell before it drives them and again before it parks them, so each line charges from the middle level. Attempts and the split by block are in the design notes.
-     - supply: 237.5 uA at tt with the drawn cell in every column (clean-clone ``make check`` of revision 4633376, schematic blocks with the extracted cell), against 264.4 uA before. The 225 uA with the drawn cell is not met after three attempts and stands in ``signoff/pending``.
+     - supply: 237.3 uA at tt with the drawn cell in every column (clean-clone ``make check`` of revision a178a93, schematic blocks with the extracted cell), against 264.4 uA before. The 225 uA with the drawn cell is not met after three attempts and stands in ``signoff/pending``.
    * - P1
      - A floating node whose access device was of the type of its lone latch device could not be written.
      - critical
      - N1 (floating low) has an n access device and N2 (floating high) a p access device. write_2ns judges all four storage nodes.
-     - write_2ns: fails 0 in 30 of 30 mismatch samples at every corner.
+     - write_2ns: fails 0 in 30 of 30 mismatch samples at every corner (clean-clone ``make check`` of revision a178a93). At revision a73b0ff mismatch sample 9 at ss_cold was left unwritten; XN1 was widened to 1.25 um (design notes, A written zero at ss_cold).
    * - P2
      - Second-strike flips inside one figure hid which case failed.
      - high
@@ -173,7 +173,7 @@ are from the schematic unless they say otherwise, and name their run.
      - The model and read_access placed t_su differently, so a perfect model could read 24 % off.
      - high
      - The model bench times both sides from the same address instant, 1.0 ns (the datasheet's t_su) before CLK fall. The block-simulated setup only sets where the model gives X.
-     - model: access_error_pct 8.65 at tt (``signoff sim model --corner tt``, branch of revision 07726c2). Most of it is the bench's 0.17 ns of extra address lead from its input buffers; CLK fall to Q agrees within 2.6 %.
+     - model: access_error_pct 8.14 at tt (clean-clone ``make check`` of revision a178a93; 8.65 on revision 07726c2, whose model bench drove the column and latch decks with ramps). Most of it is the bench's 0.17 ns of extra address lead from its input buffers; CLK fall to Q agrees within 2.6 %.
    * - P4
      - model_agreement cannot catch a fault that moves the model, because both sides come from the same patched netlist.
      - high
@@ -183,7 +183,7 @@ are from the schematic unless they say otherwise, and name their run.
      - The CI budget was nearly spent before the new work.
      - high
      - See C6. The circuit fault is aimed at a short bench.
-     - make check of revision 4633376, with the drawn cell in every macro bench: 3167 s of wall time on eight cores and 12,558 s of ngspice time over 348 runs (patterns 5,013 s, read_disturb 2,386 s, write_2ns 1,619 s, read_access with its planted fault 1,023 s, function 757 s). Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
+     - make check of revision a178a93, with the drawn cell in every macro bench: 2877 s of wall time on eight cores and 12,314 s of ngspice time over 348 runs (patterns 4,782 s, read_disturb 1,832 s, write_2ns 1,496 s, traffic 1,135 s, read_access with its planted fault 930 s, function 692 s). Revision 4633376 took 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
 
 Crossings
 ---------

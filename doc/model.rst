@@ -181,7 +181,8 @@ on the sources of revision c3c3cb1, with the schematic blocks and the extracted 
 revision 4d75251 the column block drove RWL1 and PCHB as ramps of the decode block's edges and the
 latch block drove SO as a ramp, and the same run gave 560.6 ps for the column, 220.8 ps for the
 latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300 and both
-clock minimums 10000 at every corner. The row model_agreement runs the bench at tt alone, where its
+clock minimums 10000 at every corner. The clean-clone ``make check`` of revision a178a93, with XN1
+widened in the drawn cell, printed an ``access_error_pct`` of 8.14 at tt. The row model_agreement runs the bench at tt alone, where its
 five ngspice runs (the column twice) take about 120 s, about 80 s of it in the read_access deck.
 
 Unknown results

@@ -26,7 +26,7 @@ macro has no trim.
 
 ## Results
 
-Every figure below is from one `make check` run on a clean clone of revision 4633376, in which
+Every figure below is from one `make check` run on a clean clone of revision a178a93, in which
 `signoff run` ran each bench at the corners of its row. Every macro bench simulates the bitcell's
 extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`) in every column,
 with every other block as its schematic. The row cell_strike_50fc is from the extracted cell alone.
@@ -43,27 +43,27 @@ run, and the rows that are not met stand in `signoff/pending`.
 | cell_strike_50fc (flips, extracted cell alone) | 0 | 0 | 0 | 0 | 0 | 0 |
 | strike_100fc (flips, stretch) | 0 | 8 | 4 | 8 | 8 | 8 |
 | strike_stuck_50fc (nodes left wrong, stretch) | 0 | 2 | 3 | 0 | 1 | 1 |
-| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 8.0 | 10.1 | 16.0 | 6.6 | 12.5 |
+| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 7.9 | 10.3 | 16.3 | 6.7 | 12.9 |
 | leak_hold0 (nA) | at most 10 at ff_hot | | | 0.24 | | |
 | leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.013 | | | | |
-| supply_current (uA) | at most 250 at tt | 237.5 | | | | |
+| supply_current (uA) | at most 250 at tt | 237.3 | | | | |
 | function_tt (bits wrong) | 0 | 0 | | | | |
 | patterns (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
-| model_agreement (%) | at most 15 at tt | 8.65 | | | | |
+| model_agreement (%) | at most 15 at tt | 8.14 | | | | |
 | bist_bench (wrong verdicts) | 0 | 0 | | | | |
 | bist_reset (outputs X or Z after reset) | 0 | 0 | | | | |
 | flow_route (violations) | 0 | 0 | | | | |
 | flow_setup, flow_hold (ns, worst of slow and fast with 5 % derate) | at least 0 | 2.31, 0.31 | | | | |
-| hold_dc (mV, project row) | at most 100 | 70 | 876 | 16 | 44 | 19 |
+| hold_dc (mV, project row) | at most 100 | 70 | 876 | 13 | 44 | 18 |
 | hold_gmin (mV, project row) | at most 10 | 0.00003 | 0.37 | 0 | 0.000001 | 0.0000005 |
-| hold_traffic (mV, project row) | at most 100 | | | 155 | 31 | |
+| hold_traffic (mV, project row) | at most 100 | | | 64.8 | 28.1 | |
 | edges_write, edges_read (ns, project rows) | at least 0 | | 1.52, 3.02 | 0.67, 1.30 | | |
 | clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-That run took 3167 s of wall time for `make check` on eight cores, and 12,558 s of ngspice time
-summed over 348 runs, above the 6,000 s budget (see `signoff/pending`). It ended in SIGNOFF PASS for
-the bitcell and SIGNOFF OPEN for the macro, whose open rows are hold_dc at ss_cold and hold_traffic
-at ff_hot. The planted faults (a latch p device at minimum length, a read wordline driver too
+That run took 2877 s of wall time for `make check` on eight cores, and 12,314 s of ngspice time
+summed over 348 runs, above the budget of 30 minutes and 6,000 s (see `signoff/pending`). It ended
+in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one open row is hold_dc at
+ss_cold. The planted faults (a latch p device at minimum length, a read wordline driver too
 narrow, a descending March element run upwards, and an open gate contact in the layout) were each
 caught. The datasheet (`doc/datasheet.rst`) gives the timing at each corner.
 
