@@ -116,7 +116,7 @@ rising and STB was 0.84 V. write_2ns had passed at every corner in the clean-clo
 CI deck, rerun in plain ngspice, shows the cause. At the end of the 2 ns pulse ST was 1.02 V, STB
 0.84 V (a threshold below VDD) and N2 1.55 V. XN1, whose gate is STB, pulled ST down slowly, while
 XN3, gated by ST, drained N2 to 0.9 V within 2 ns and turned XP1 on, which lifted ST back from 0.74 V.
-In the other 29 samples ST crossed half of VDD 1.6 to 4.3 ns after the wordline rose (median 2.77 ns),
+In the other 29 samples ST crossed half of VDD 1.8 to 4.3 ns after the wordline rose (median 2.77 ns),
 so most writes of zero at ss_cold were decided by this race after the pulse had ended.
 
 The knobs were tried on copies of the 30 ss_cold decks of that run, with the sizes of the extracted
