@@ -182,8 +182,15 @@ revision 4d75251 the column block drove RWL1 and PCHB as ramps of the decode blo
 latch block drove SO as a ramp, and the same run gave 560.6 ps for the column, 220.8 ps for the
 latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300 and both
 clock minimums 10000 at every corner. The clean-clone ``make check`` of revision a178a93, with XN1
-widened in the drawn cell, printed an ``access_error_pct`` of 8.14 at tt. The row model_agreement runs the bench at tt alone, where its
-five ngspice runs (the column twice) take about 120 s, about 80 s of it in the read_access deck.
+widened in the drawn cell, printed an ``access_error_pct`` of 8.14 at tt. The row model_agreement
+runs the bench at tt alone, where its five ngspice runs (the column twice) take about 120 s, about
+80 s of it in the read_access deck.
+
+The waveform of the column deck was read once, at tt on revision 809e5cb (the deck that
+``signoff sim model --corner tt`` wrote, rerun in plain ngspice with its nodes written out). PCHB
+rises through half of VDD at 3.14 ns and RWL1 at 3.35 ns. RBL falls from 1.82 V to 0.60 V by
+3.94 ns, when SO has risen to 1.53 V. RWL0 stays within 2 mV of VSS, and ST of the cells holding 0
+and 1 stays at 0 V and 1.79 V.
 
 Unknown results
 ---------------
