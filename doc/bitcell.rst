@@ -324,11 +324,12 @@ The layout is built and checked with these commands:
 
 .. image:: rcs_bitcell_layout.png
 
-All figures of this section and the image are from the layout, made at revision 9be2256 by
-``make layout``, ``signoff run signoff/rcs_bitcell.toml``, ``signoff extract
-signoff/rcs_bitcell.toml`` and ``layout/plot_layout.py``. That run ended in SIGNOFF PASS. It found
-no DRC violation in either cell, matched 14 devices (12 transistors and 2 MIM capacitors) and 8
-ports in the cell and 56 devices and 14 ports in the array, caught the planted fault
-(``tests/faults/layout_open_xp1_gate.patch``, the gate contact of XP1 left out) in LVS, and gave
-no flip at 50 fC, first or second strike, at any of the five corners in the extracted cell alone
-(cell_strike_50fc).
+All figures of this section and the image are from the layout of revision 9be2256, made by
+``make layout``, ``signoff extract signoff/rcs_bitcell.toml`` and ``layout/plot_layout.py``. In the
+clean-clone ``make check`` of revision a178a93, which has the same cell, ``signoff run
+signoff/rcs_bitcell.toml`` ended in SIGNOFF PASS. It found no DRC violation in either cell, Netgen
+matched the cell and the array uniquely, the planted fault (``tests/faults/layout_open_xp1_gate.patch``,
+the gate contact of XP1 left out) was caught in LVS, and the extracted cell alone had no flip at
+50 fC, first or second strike, at any of the five corners (cell_strike_50fc). The counts of 14
+devices (12 transistors and 2 MIM capacitors) and 8 ports in the cell and 56 devices and 14 ports in
+the array are from the same check at revision b23b80e, whose cell has the same devices and ports.
