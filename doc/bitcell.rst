@@ -332,4 +332,4 @@ matched the cell and the array uniquely, the planted fault (``tests/faults/layou
 the gate contact of XP1 left out) was caught in LVS, and the extracted cell alone had no flip at
 50 fC, first or second strike, at any of the five corners (cell_strike_50fc). The counts of 14
 devices (12 transistors and 2 MIM capacitors) and 8 ports in the cell and 56 devices and 14 ports in
-the array are from the same check at revision b23b80e, whose cell has the same devices and ports.
+the array are from the same check at revision b23b80e, whose cell differs only in the width of XN1.
