@@ -1,6 +1,7 @@
 traffic bench: a cell holding 0 and a cell holding 1 under 100 writes of the other value to other words of their columns
 
 .include $ROOT/macro/rcs_control.spice
+.include $ROOT/macro/rcs_column.spice
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -37,29 +38,55 @@ Xwdec wal0 wal1 wal2 wal3 en_w wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 vdd 0 row_decoder
 Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4
 
-Xwd0 dl0 wen eqe wbl0 wblb0 vdd 0 write_driver
-Xwd1 dl1 wen eqe wbl1 wblb1 vdd 0 write_driver
-Xpc0 pchb rbl0 vdd 0 rbl_precharge
-Xpc1 pchb rbl1 vdd 0 rbl_precharge
-* the 15 other cells of the column: wire of the extracted cell, 3.5 fF on each write line and 2.6 fF on rbl
-Cwbl0 wbl0 0 53f
-Cwblb0 wblb0 0 53f
-Cwbl1 wbl1 0 53f
-Cwblb1 wblb1 0 53f
-Crbl0 rbl0 0 38f
-Crbl1 rbl1 0 38f
-
-Xzero wwl0 wwlb0 wbl0 wblb0 rwl0 rbl0 vdd 0 rcs_bitcell
-Xone wwl0 wwlb0 wbl1 wblb1 rwl0 rbl1 vdd 0 rcs_bitcell
+* two columns of 16 drawn cells: word 0 of column 0 is written with 0 and of column 1 with 1,
+* word 1 takes the other value in every later cycle, and words 2 to 15 hold 0
+Xcol0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
++ rwl0 low low low low low low low low low low low low low low low
++ pchb dl0 wen eqe so0 vdd 0 rcs_column
+Xcol1 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
++ rwl0 low low low low low low low low low low low low low low low
++ pchb dl1 wen eqe so1 vdd 0 rcs_column
+.ic v(xcol0.xcell1.st)=0 v(xcol0.xcell1.n1)=0 v(xcol0.xcell1.stb)={vdd} v(xcol0.xcell1.n2)={vdd}
+.ic v(xcol0.xcell2.st)=0 v(xcol0.xcell2.n1)=0 v(xcol0.xcell2.stb)={vdd} v(xcol0.xcell2.n2)={vdd}
+.ic v(xcol0.xcell3.st)=0 v(xcol0.xcell3.n1)=0 v(xcol0.xcell3.stb)={vdd} v(xcol0.xcell3.n2)={vdd}
+.ic v(xcol0.xcell4.st)=0 v(xcol0.xcell4.n1)=0 v(xcol0.xcell4.stb)={vdd} v(xcol0.xcell4.n2)={vdd}
+.ic v(xcol0.xcell5.st)=0 v(xcol0.xcell5.n1)=0 v(xcol0.xcell5.stb)={vdd} v(xcol0.xcell5.n2)={vdd}
+.ic v(xcol0.xcell6.st)=0 v(xcol0.xcell6.n1)=0 v(xcol0.xcell6.stb)={vdd} v(xcol0.xcell6.n2)={vdd}
+.ic v(xcol0.xcell7.st)=0 v(xcol0.xcell7.n1)=0 v(xcol0.xcell7.stb)={vdd} v(xcol0.xcell7.n2)={vdd}
+.ic v(xcol0.xcell8.st)=0 v(xcol0.xcell8.n1)=0 v(xcol0.xcell8.stb)={vdd} v(xcol0.xcell8.n2)={vdd}
+.ic v(xcol0.xcell9.st)=0 v(xcol0.xcell9.n1)=0 v(xcol0.xcell9.stb)={vdd} v(xcol0.xcell9.n2)={vdd}
+.ic v(xcol0.xcell10.st)=0 v(xcol0.xcell10.n1)=0 v(xcol0.xcell10.stb)={vdd} v(xcol0.xcell10.n2)={vdd}
+.ic v(xcol0.xcell11.st)=0 v(xcol0.xcell11.n1)=0 v(xcol0.xcell11.stb)={vdd} v(xcol0.xcell11.n2)={vdd}
+.ic v(xcol0.xcell12.st)=0 v(xcol0.xcell12.n1)=0 v(xcol0.xcell12.stb)={vdd} v(xcol0.xcell12.n2)={vdd}
+.ic v(xcol0.xcell13.st)=0 v(xcol0.xcell13.n1)=0 v(xcol0.xcell13.stb)={vdd} v(xcol0.xcell13.n2)={vdd}
+.ic v(xcol0.xcell14.st)=0 v(xcol0.xcell14.n1)=0 v(xcol0.xcell14.stb)={vdd} v(xcol0.xcell14.n2)={vdd}
+.ic v(xcol0.xcell15.st)=0 v(xcol0.xcell15.n1)=0 v(xcol0.xcell15.stb)={vdd} v(xcol0.xcell15.n2)={vdd}
+.ic v(xcol1.xcell1.st)=0 v(xcol1.xcell1.n1)=0 v(xcol1.xcell1.stb)={vdd} v(xcol1.xcell1.n2)={vdd}
+.ic v(xcol1.xcell2.st)=0 v(xcol1.xcell2.n1)=0 v(xcol1.xcell2.stb)={vdd} v(xcol1.xcell2.n2)={vdd}
+.ic v(xcol1.xcell3.st)=0 v(xcol1.xcell3.n1)=0 v(xcol1.xcell3.stb)={vdd} v(xcol1.xcell3.n2)={vdd}
+.ic v(xcol1.xcell4.st)=0 v(xcol1.xcell4.n1)=0 v(xcol1.xcell4.stb)={vdd} v(xcol1.xcell4.n2)={vdd}
+.ic v(xcol1.xcell5.st)=0 v(xcol1.xcell5.n1)=0 v(xcol1.xcell5.stb)={vdd} v(xcol1.xcell5.n2)={vdd}
+.ic v(xcol1.xcell6.st)=0 v(xcol1.xcell6.n1)=0 v(xcol1.xcell6.stb)={vdd} v(xcol1.xcell6.n2)={vdd}
+.ic v(xcol1.xcell7.st)=0 v(xcol1.xcell7.n1)=0 v(xcol1.xcell7.stb)={vdd} v(xcol1.xcell7.n2)={vdd}
+.ic v(xcol1.xcell8.st)=0 v(xcol1.xcell8.n1)=0 v(xcol1.xcell8.stb)={vdd} v(xcol1.xcell8.n2)={vdd}
+.ic v(xcol1.xcell9.st)=0 v(xcol1.xcell9.n1)=0 v(xcol1.xcell9.stb)={vdd} v(xcol1.xcell9.n2)={vdd}
+.ic v(xcol1.xcell10.st)=0 v(xcol1.xcell10.n1)=0 v(xcol1.xcell10.stb)={vdd} v(xcol1.xcell10.n2)={vdd}
+.ic v(xcol1.xcell11.st)=0 v(xcol1.xcell11.n1)=0 v(xcol1.xcell11.stb)={vdd} v(xcol1.xcell11.n2)={vdd}
+.ic v(xcol1.xcell12.st)=0 v(xcol1.xcell12.n1)=0 v(xcol1.xcell12.stb)={vdd} v(xcol1.xcell12.n2)={vdd}
+.ic v(xcol1.xcell13.st)=0 v(xcol1.xcell13.n1)=0 v(xcol1.xcell13.stb)={vdd} v(xcol1.xcell13.n2)={vdd}
+.ic v(xcol1.xcell14.st)=0 v(xcol1.xcell14.n1)=0 v(xcol1.xcell14.stb)={vdd} v(xcol1.xcell14.n2)={vdd}
+.ic v(xcol1.xcell15.st)=0 v(xcol1.xcell15.n1)=0 v(xcol1.xcell15.stb)={vdd} v(xcol1.xcell15.n2)={vdd}
 
 .option gmin=1e-19
-.save v(xzero.st) v(xzero.n1) v(xzero.stb) v(xzero.n2) v(xone.st) v(xone.n1) v(xone.stb) v(xone.n2) v(vdd)
+.save v(xcol0.xcell0.st) v(xcol0.xcell0.n1) v(xcol0.xcell0.stb) v(xcol0.xcell0.n2) v(xcol1.xcell0.st) v(xcol1.xcell0.n1) v(xcol1.xcell0.stb) v(xcol1.xcell0.n2) v(vdd)
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=7
 tran 0.1n 2.03u
-wrdata traffic v(xzero.st) v(xzero.n1) v(xzero.stb) v(xzero.n2) v(xone.st) v(xone.n1) v(xone.stb) v(xone.n2) v(vdd)
+wrdata traffic v(xcol0.xcell0.st) v(xcol0.xcell0.n1) v(xcol0.xcell0.stb) v(xcol0.xcell0.n2) v(xcol1.xcell0.st) v(xcol1.xcell0.n1) v(xcol1.xcell0.stb) v(xcol1.xcell0.n2) v(vdd)
 rusage all
 .endc
 .end
