@@ -794,6 +794,16 @@ WBLB falls, and N2 of the cell holding 0 moves from 2.077 V at 20 ns to 1.987 V 
 With the control in the bench a run takes 520 s at ff_hot in place of about 100 s. A 0.5 ns step
 limit in place of 0.1 ns gave 64.1 mV in 467 s, so the step limit stays.
 
+The bench then still loaded each write line with a capacitor for the wire of the 15 other cells of
+the column (53 fF, from 3.5 fF a cell) and had no cell at word 1, so the junctions of the other
+cells' access devices and the cell that each write of word 1 flips were left out. It now holds two
+``rcs_column`` instances of 16 extracted cells each, word 1 is written in a real cell, and words 2
+to 15 hold 0 from ``.ic`` lines. On revision d2a68f5 it gives 64.7 mV at ff_hot and 28.1 mV at sf_hot
+(``signoff sim traffic --corner ff_hot,sf_hot``), within 0.2 mV of the capacitor loads, and a run
+takes 1,023 s at ff_hot in place of 520 s. Read once over its first 60 ns at ff_hot: word 0 of
+column 1 is written to 1 by 13 ns, N2 of the cell holding 0 stands at 2.08 V at 15 ns, is kicked to
+2.10 V by the write of word 1 at 32.6 ns and relaxes to 2.04 V, and ends at 1.915 V at 2.03 us.
+
 Timed model
 -----------
 

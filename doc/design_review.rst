@@ -48,7 +48,7 @@ First review
      - Floating nodes drift while the column takes writes of the other value.
      - high
      - The write drivers drive data only while WEN is high, and park otherwise. The traffic bench takes WEN, EQE and the write wordline enable from the control at 50 MHz, and WBL leaves the drawn cell clear of N2's contact, so a write of one no longer kicks N2 above VDD.
-     - traffic: traffic_dev_mv 64.8 (ff_hot) and 28.1 (sf_hot) after 100 writes of the other value, extracted cell (``signoff sim traffic`` on a working copy of revision 4d75251 with both changes).
+     - traffic: traffic_dev_mv 64.7 (ff_hot) and 28.1 (sf_hot) after 100 writes of the other value to word 1, two columns of 16 extracted cells (``signoff sim traffic --corner ff_hot,sf_hot`` on revision d2a68f5).
    * - R7
      - A strike on the node that gates a lone device leaves two nodes wrong, and gmin restores them in simulation.
      - high
