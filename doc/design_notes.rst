@@ -438,8 +438,8 @@ that ``signoff sim`` wrote at revision 4d75251) shows where the time goes. The r
 accepted points and saved 9 %, and ``itl4=30`` in place of 10 gave the same points and iterations
 to the count. The step is therefore set by the truncation error at the edges of every cycle and the
 rejected points are truncation rejections, not Newton failures, so no step or iteration setting
-halves the run. The five patterns runs and function alone take about 5,500 s in the clean-clone
-run of revision a178a93. A budget of 6,000 s over every run of ``make check`` cannot be met while
+halves the run. The five patterns runs and function alone take about 5,900 s in the clean-clone
+run of revision 4a3aa74. A budget of 6,000 s over every run of ``make check`` cannot be met while
 patterns simulates its 49 cycles of the whole macro at five corners, and that row stays as the
 specification sets it. The item stands in ``signoff/pending`` with its figure.
 
@@ -803,6 +803,8 @@ to 15 hold 0 from ``.ic`` lines. On revision d2a68f5 it gives 64.7 mV at ff_hot 
 takes 1,023 s at ff_hot in place of 520 s. Read once over its first 60 ns at ff_hot: word 0 of
 column 1 is written to 1 by 13 ns, N2 of the cell holding 0 stands at 2.08 V at 15 ns, is kicked to
 2.10 V by the write of word 1 at 32.6 ns and relaxes to 2.04 V, and ends at 1.915 V at 2.03 us.
+The clean-clone ``make check`` of revision 4a3aa74 printed the same 64.7 mV and 28.1 mV, and its two
+traffic runs took 2,208 s of ngspice time in place of 1,135 s at revision a178a93.
 
 Timed model
 -----------

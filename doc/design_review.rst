@@ -153,7 +153,7 @@ are from the schematic unless they say otherwise, and name their run.
      - make check took 2035 s on eight cores and 9,000 to 11,800 s of ngspice time.
      - high
      - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches keep their tolerances and step. function, patterns, read_access and control run with device bypass and read_disturb ends with its last measure window, with every figure unchanged at tt and ss_cold.
-     - make check of revision a178a93, with the drawn cell in every macro bench: 2877 s of wall time on eight cores and 12,314 s of ngspice time over 348 runs (patterns 4,782 s, read_disturb 1,832 s, write_2ns 1,496 s, traffic 1,135 s, read_access with its planted fault 930 s, function 692 s). Revision 4633376 took 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
+     - make check of revision 4a3aa74, with the drawn cell in every macro bench: 3565 s of wall time on eight cores and 14,275 s of ngspice time over 348 runs (patterns 5,112 s, traffic 2,208 s with two columns of drawn cells, read_disturb 2,039 s, write_2ns 1,501 s, read_access with its planted fault 997 s, function 755 s). Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
    * - C7
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
      - medium
@@ -183,7 +183,7 @@ are from the schematic unless they say otherwise, and name their run.
      - The CI budget was nearly spent before the new work.
      - high
      - See C6. The circuit fault is aimed at a short bench.
-     - make check of revision a178a93, with the drawn cell in every macro bench: 2877 s of wall time on eight cores and 12,314 s of ngspice time over 348 runs (patterns 4,782 s, read_disturb 1,832 s, write_2ns 1,496 s, traffic 1,135 s, read_access with its planted fault 930 s, function 692 s). Revision 4633376 took 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
+     - make check of revision 4a3aa74, with the drawn cell in every macro bench: 3565 s of wall time on eight cores and 14,275 s of ngspice time over 348 runs (patterns 5,112 s, traffic 2,208 s with two columns of drawn cells, read_disturb 2,039 s, write_2ns 1,501 s, read_access with its planted fault 997 s, function 755 s). Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
 
 Crossings
 ---------
