@@ -1,12 +1,13 @@
 `timescale 1ps / 1ps
 
 module model_access_tb #(
-    parameter real T_SU_PS = 1000.0,
-    parameter real T_HOLD_PS = 300.0,
-    parameter real T_CLK_Q_PS = 1175.0,
-    parameter real T_CLK_HIGH_MIN_PS = 10000.0,
-    parameter real T_CLK_LOW_MIN_PS = 10000.0,
-    parameter real ADDRESS_SETUP_PS = 1000.0
+    // every timing parameter comes from the block simulations through -P; -1 marks one not given
+    parameter real T_SU_PS = -1.0,
+    parameter real T_HOLD_PS = -1.0,
+    parameter real T_CLK_Q_PS = -1.0,
+    parameter real T_CLK_HIGH_MIN_PS = -1.0,
+    parameter real T_CLK_LOW_MIN_PS = -1.0,
+    parameter real ADDRESS_SETUP_PS = -1.0
 );
 
     localparam realtime PERIOD = 20000.0;
@@ -54,6 +55,9 @@ module model_access_tb #(
             q_time = $realtime;
 
     initial begin
+        if (T_SU_PS < 0.0 || T_HOLD_PS < 0.0 || T_CLK_Q_PS < 0.0 || T_CLK_HIGH_MIN_PS < 0.0
+                || T_CLK_LOW_MIN_PS < 0.0 || ADDRESS_SETUP_PS < 0.0)
+            $fatal(1, "a timing parameter was not given");
         address_time = 1.0e18;
 
         // word 0 holds 0, word 1 holds 1 in every bit

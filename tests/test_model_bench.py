@@ -83,6 +83,12 @@ class Model(unittest.TestCase):
         self.assertEqual(result["model_access_ps"], 2400.0)
         self.assertEqual(result["model_clk_q_ps"], 1400.0)
 
+    def test_missing_parameter_fails(self):
+        given = {name: value for name, value in PARAMETERS.items() if name != "T_CLK_Q_PS"}
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.icarus(Path(folder), given, 1000.0)
+
     def test_late_address_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(model_bench.BenchError):
