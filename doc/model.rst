@@ -117,10 +117,10 @@ so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is 
      - ff_hot
    * - decode (ps)
      - 381.7
-     - 605.7
+     - 605.8
      - 315.2
    * - column (ps)
-     - 572.1
+     - 572.2
      - 954.7
      - 382.1
    * - latch (ps)
@@ -137,11 +137,11 @@ so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is 
      - 287.2
    * - PCHB ahead of RWL1 (ps)
      - 206.3
-     - 323.5
+     - 323.6
      - 170.0
    * - RWL1 edge, decode and column (ps)
-     - 184.7, 184.2
-     - 270.3, 270.4
+     - 184.8, 184.3
+     - 270.4, 270.6
      - 153.3, 152.2
    * - PCHB edge, decode and column (ps)
      - 54.1, 46.3
@@ -174,15 +174,16 @@ so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is 
    * - ``clk_q_error_pct``
      - 1.57
      - 0.33
-     - 1.69
+     - 1.71
 
 The figures come from ``signoff sim signoff/rcs_sram16x16.toml model --corner tt,ss_cold,ff_hot -j 3``
-on the sources of revision c3c3cb1, with the schematic blocks and the extracted bitcell. On
+on the sources of revision 75a703a, with the schematic blocks and the extracted bitcell whose XN1 is
+1.25 um wide. The same run on revision c3c3cb1, with XN1 1.0 um wide, gave the same figures within
+0.2 ps, and a ``clk_q_error_pct`` of 1.69 at ff_hot. On
 revision 4d75251 the column block drove RWL1 and PCHB as ramps of the decode block's edges and the
 latch block drove SO as a ramp, and the same run gave 560.6 ps for the column, 220.8 ps for the
 latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300 and both
-clock minimums 10000 at every corner. The clean-clone ``make check`` of revision a178a93, with XN1
-widened in the drawn cell, printed an ``access_error_pct`` of 8.14 at tt. The row model_agreement
+clock minimums 10000 at every corner. The row model_agreement
 runs the bench at tt alone, where its five ngspice runs (the column twice) take about 120 s, about
 80 s of it in the read_access deck.
 
