@@ -165,7 +165,7 @@ Cdl13 dl13 0 4f
 Cdl14 dl14 0 4f
 Cdl15 dl15 0 4f
 
-.option acct bypass=1
+.option acct klu bypass=1
 .tran 20p 128n
 
 * clock edges and write window

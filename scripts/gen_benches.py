@@ -448,8 +448,8 @@ def access_bench():
     fall0 = (count - 2) * PERIOD + PERIOD / 2
     fall1 = (count - 1) * PERIOD + PERIOD / 2
     cells = column_cells(0, stored) + load_cells(loads)
-    # KLU reaches this operating point only by gmin stepping
-    lines += ["", ".option gmin=1e-15" + BYPASS, ".save v(q) v(ra0) v(xcol0.rbl) v(vdd) v(so) " + probes(cells),
+    # KLU reaches this operating point by gmin stepping, through which .ic holds the cells
+    lines += ["", ".option gmin=1e-15 klu" + BYPASS, ".save v(q) v(ra0) v(xcol0.rbl) v(vdd) v(so) " + probes(cells),
               f".tran 50p {count * PERIOD:.1f}n"]
     lines += control(access_measure(cells, PERIOD / 2 - 1, fall0, fall1))
     return "\n".join(lines) + "\n"
@@ -483,7 +483,7 @@ def edges_bench():
     loads = [5]
     lines += slice_top([("dl0", "wen", "pchb", "so")], loads, control=True)
     cells = load_cells(loads)
-    lines += ["", ".option gmin=1e-15",
+    lines += ["", ".option gmin=1e-15 klu",
               ".save v(wwl5) v(rwl5) v(xcol0.wbl) v(xcol0.wblb) v(pchb) v(vdd) " + probes(cells),
               f".tran 50p {len(stream.cycles) * PERIOD:.1f}n"]
     lines += control(edges_measure(cells))
