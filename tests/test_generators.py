@@ -83,6 +83,17 @@ class HeldStates(unittest.TestCase):
             self.assertRegex(deck, rf"(?m)^meas tran held_stb\d+ find v\({re.escape(cell)}\.stb\) at=9n$")
             self.assertRegex(deck, rf"(?m)^\.save .*v\({re.escape(cell)}\.stb\)")
 
+    def test_read_window_is_read_access_with_a_fifth_cycle(self):
+        access = gen_benches.access_bench().splitlines()
+        window = gen_benches.access_bench(window=True).splitlines()
+        same = [line for line in access if not line.startswith(("read_access bench", "Vclk", ".save", ".tran"))]
+        for line in same:
+            self.assertIn(line, window)
+        self.assertIn(".tran 50p 100.0n", window)
+        self.assertIn("meas tran q_fall2 when v(q)=half fall=1 from=89.000n to=100.000n", window)
+        self.assertIn("meas tran clk1 when v(clk)=half fall=1 from=69.000n to=71.000n", window)
+        self.assertIn("meas tran q_read1 find v(q) at=79.800n", window)
+
     def test_read_access_checks_sixteen_column_cells_and_three_load_rows(self):
         deck = gen_benches.access_bench()
         self.assertEqual(deck.count("let lost_states = lost_states +"), 16 + 3 * 15)
