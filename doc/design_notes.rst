@@ -443,6 +443,61 @@ run of revision 4a3aa74. A budget of 6,000 s over every run of ``make check`` ca
 patterns simulates its 49 cycles of the whole macro at five corners, and that row stays as the
 specification sets it. The item stands in ``signoff/pending`` with its figure.
 
+KLU on the remaining benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+traffic, read_access, edges and control still solved with ngspice's default sparse solver. The
+table gives ngspice's elapsed time of the decks that the clean-clone ``make check`` of revision
+4a3aa74 wrote (before, as that run printed them with five runs at a time) and of copies with
+``klu`` added to ``.option`` (after, plain ngspice with three to six runs at a time on the same
+machine). Each copy takes the same number of time points as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before (s)
+     - After (s)
+     - Figures after
+   * - traffic, ff_hot
+     - 1123
+     - 616
+     - the same to every printed digit: traffic_dev_mv 64.6684, one_dev_mv 5.3422; 26,277 time points
+       and 115,820 Newton iterations in both; matrix factor time 46.5 s against 213.9 s
+   * - read_access, tt
+     - 108
+     - 64
+     - t_access_ns 2.3677 in both; the held levels move by at most 20 uV at either corner
+   * - read_access, ss_cold
+     - 138
+     - 68
+     - t_access_ns 3.17126 against 3.17127
+   * - edges, ss_cold
+     - 80
+     - 41
+     - every printed figure the same
+   * - edges, ff_hot
+     - 66
+     - 40
+     - write_margin_ns 0.67127 against 0.67128
+   * - control, tt
+     - 158
+     - 81
+     - every delay within 0.01 ps, every count and flag the same
+   * - control, ss_cold
+     - 154
+     - 80
+     - every delay within 0.03 ps, every count and flag the same
+
+With KLU the operating points of read_access, edges and control are reached by gmin stepping. The
+cells of read_access are held by ``.ic`` through it, and read_access and edges check every held
+state before they measure. Two further cuts of traffic were tried on copies at ff_hot and rejected
+because they moved its figure: a 0.5 ns step limit in place of 0.1 ns (524 s, traffic_dev_mv 63.27 mV)
+and, with it, device bypass (340 s, 71.34 mV).
+
+Patterns, function and supply already solved with KLU, and write_2ns and read_disturb too; the cuts
+tried on them are listed above.
+
 Periphery
 ---------
 
