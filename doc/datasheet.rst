@@ -156,23 +156,23 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - at most 5
      - 2.368
      - 3.171
-     - 2.035
+     - 2.036
      - 2.600
      - 2.201
-     - CI run of a60536a
+     - read_window_C
    * - t_clk_q, read access less 1.0
      -
      - 1.368
      - 2.171
-     - 1.035
+     - 1.036
      - 1.600
      - 1.201
-     - CI run of a60536a
+     - read_window_C
    * - CLK fall to Q valid at the pins, read of 1
      -
-     - 1.196
+     - 1.194
      - 1.956
-     - 0.871
+     - 0.868
      - 1.411
      - 1.048
      - read_window_C
@@ -212,13 +212,14 @@ The rated t_clk_q is read access less the 1.0 ns setup. The timed model takes it
 from block simulations (the model document gives 1.175 ns at tt). At the pins it is
 0.15 to 0.22 ns shorter, because in the read_access bench the address source edge ends 1.0 ns before
 the clock source edge starts, and the two pass different buffers into different loads. The pin figures
-come from a copy of the read_access deck (runs read_window_C) that saves v(clk) and v(q), and adds a fifth
-cycle that reads word 1 again while Q holds the 1 of the previous read. Every time is taken between
+come from the read_window bench (runs read_window_C), which ``scripts/gen_benches.py`` types out
+beside read_access: the same deck with a fifth cycle that reads word 1 again while Q holds the 1 of
+the previous read, and CLK, OLG, RBL, SO and Q written out. Every time is taken between
 VDD/2 crossings of CLK and Q at the macro's pins. In that cycle Q falls fully to VSS at every corner.
 In a read of 0 after a read of 1, Q changes only once, when the output latch opens, so it is valid
 from t_qh.
-The copy prints the same t_access_ns as read_access at every corner to the last digit, because its
-first 80 ns are unchanged.
+It prints the same t_access_ns as the read_access run at tt (read_access_tt) to the last digit,
+because its first 80 ns are unchanged, and its read access at each corner is the one in the table.
 
 .. image:: datasheet_read_window.png
 
@@ -270,7 +271,7 @@ Electrical characteristics
    * - supply current
      - tt, 1.80 V, 27 C, 50 MHz, write of all ones and read of all ones alternating
      - 237.3 uA (limit 250 uA)
-     - make_check
+     - supply_tt
    * - leakage per bit, holding 0
      - ff_hot (ff, 1.98 V, 125 C)
      - 0.235 nA (limit 10 nA)
@@ -326,8 +327,8 @@ At 0 C and below the leakage bench prints no figure, because its own state check
 at -20 C the floating N1 of the cell holding 0 sits at 0.27 V and 0.42 V at the operating point, above
 the bench's limit of a tenth of VDD (points ``tt_temp_0.0`` and ``tt_temp_-20.0`` of run
 leakage_tt_low). At -40 C the operating point that ngspice finds has lost the stored states. Both
-cells sit at ST = VSS and STB = VDD, with N1 at 0.36 V and N2 at 0.95 V, so the cell that should hold
-1 holds 0 (point ``tt_temp_-40.0`` of run leakage_tt). Its currents (0.66 uA per cell) therefore
+cells sit at ST = VSS and STB = VDD, with N1 at 0.57 V and N2 at 1.48 V, so the cell that should hold
+1 holds 0 (point ``tt_temp_-40.0`` of run leakage_tt). Its currents (30 nA per cell) therefore
 describe no held state. The floating level of N1 at low temperature is a known limit of the cell
 (bitcell, section Known limits), and the bench prints no figure at the crossings at -40 C either
 (design review, section Crossings).
@@ -537,8 +538,8 @@ Every figure above is from ngspice. In every bench that contains the bitcell, th
 from its layout (``make layout``, then the extraction that signoff makes of
 ``build/gds/rcs_bitcell.gds``, with capacitance), and every other block, kit cells included, is its
 schematic. The control bench contains only the clock and control logic, as schematics. No figure comes
-from the timed model. The runs below were made at revision cb07496, whose circuits and benches are
-those of a60536a, from the project's root after ``make netlists`` and ``make layout``.
+from the timed model. The runs below were made at revision e1c0325, whose drawn cell has XN1 at
+1.25 um, from the project's root after ``make netlists`` and ``make layout``.
 
 .. list-table::
    :header-rows: 1
@@ -547,8 +548,6 @@ those of a60536a, from the project's root after ``make netlists`` and ``make lay
      - Command
    * - supply_tt
      - ``signoff sim signoff/rcs_sram16x16.toml supply --corner tt --samples 0 -j 1 --out build/sheet/supply_tt``
-   * - make_check
-     - ``make check`` on a clean clone of revision a178a93 (supply_tt, at revision cb07496, read 239.6 uA)
    * - read_access_tt
      - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --samples 0 -j 1 --out build/sheet/read_access_tt``
    * - read_access_vdd
@@ -566,16 +565,13 @@ those of a60536a, from the project's root after ``make netlists`` and ``make lay
    * - leakage_ff_hot
      - ``signoff sim signoff/rcs_sram16x16.toml leakage --corner ff_hot --samples 0 -j 1 --out build/sheet/leakage_ff_hot``
    * - read_window_C
-     - ``signoff sim build/sheet/window.toml read_window --corner C --samples 0 -j 1 --out build/sheet/window_C`` for each of the five corners, where ``window.toml`` includes the macro's configuration and adds the copied deck as bench read_window (neither is committed)
-   * - CI run of a60536a
-     - ``signoff run signoff/rcs_sram16x16.toml`` in the project's CI, row read_access
+     - ``signoff sim signoff/rcs_sram16x16.toml read_window --corner C --samples 0 -j 1 --out build/sheet/window_C`` for each of the five corners
 
 The plots are generated by ``python3 scripts/plot_datasheet.py`` from these runs' folders under
 ``build/sheet``. matplotlib is not installed on this machine, so the script draws with ImageMagick.
-The read_window runs print the same t_access_ns as the CI run of a60536a at all five corners.
-The clean-clone ``make check`` of revision a178a93, whose drawn cell has XN1 at 1.25 um and WBL routed
-clear of N2, printed the same read access as the CI run of a60536a at all five corners to within 1 ps,
-a holding-zero leakage of 0.235 nA per bit at ff_hot, no flip at 50 fC at any corner, and 237.3 uA of
-supply current at tt.
+The same runs at revision cb07496, with XN1 at 1.0 um and before WBL was routed clear of N2, gave the
+same figures to the digits printed here, except 239.6 uA of supply current, 1.196 ns and 0.871 ns of
+CLK fall to Q valid at tt and ff_hot, 2.035 ns of read access at ff_hot, and N1 at 0.36 V, N2 at
+0.95 V and 0.66 uA per cell at the refused operating point at -40 C.
 Other sections of this manual quote some of these figures from earlier revisions or from the
 schematic cell, and name their runs.
