@@ -489,6 +489,13 @@ machine). Each copy takes the same number of time points as before.
      - 80
      - every delay within 0.03 ps, every count and flag the same
 
+At sf_hot the clean-clone ``make check`` of revision b7c37e9 printed a traffic_dev_mv of 28.46 mV,
+where the same deck without ``klu`` gives 28.09 mV (plain ngspice on a copy, 23,748 time points and
+111,672 Newton iterations against 23,748 and 111,671 with KLU). Halving the step limit to 0.05 ns
+gives 27.71 mV without KLU and 26.99 mV with it (42,330 and 42,329 time points). The figure at sf_hot
+therefore spreads over about 1.5 mV among these four runs, 70 mV from its limit, and the 0.37 mV
+that KLU moves it lies within that spread, so KLU stays.
+
 With KLU the operating points of read_access, edges and control are reached by gmin stepping. The
 cells of read_access are held by ``.ic`` through it, and read_access and edges check every held
 state before they measure. Two further cuts of traffic were tried on copies at ff_hot and rejected
@@ -497,6 +504,29 @@ and, with it, device bypass (340 s, 71.34 mV).
 
 Patterns, function and supply already solved with KLU, and write_2ns and read_disturb too; the cuts
 tried on them are listed above.
+
+The clean-clone ``make check`` of revision b7c37e9, with these changes, took 12,998 s of ngspice time
+over 348 runs and 3018 s of wall time, against 14,275 s and 3565 s for revision 4a3aa74. traffic took
+1,330 s in place of 2,208 s, read_access with its planted fault 637 s in place of 997 s, control
+443 s in place of 689 s, edges 87 s in place of 146 s and model 125 s in place of 184 s. patterns
+took 5,900 s in place of 5,112 s with an unchanged deck: at tt it took the same 8,732 time points and
+46,141 Newton iterations in 1,232 s against 1,051 s. The difference is the load of the machine, on
+which up to five whole-macro runs share the memory bandwidth, and it is the size of the spread
+between two runs of ``make check``.
+
+Three attempts at the budget are recorded in this section:
+
+1. KLU on write_2ns and read_disturb and a 20 ps step on the control bench (revisions c451687 and
+   754c2a9).
+2. Device bypass on function, patterns, read_access and control, and read_disturb ending with its
+   last measure window (after revision 1c7b6b7).
+3. KLU on traffic, read_access, edges and control (revisions a3fbade and e872578).
+
+After the third, patterns and function alone take about 6,600 s of the 6,000 s. Their time is set
+by the truncation error at the edges of each of their cycles, in device evaluation of the whole
+extracted macro, and the rows they carry are the specification's. Wall time follows the same
+runs: a whole-macro run holds about 3.9 GB, so ``make check`` runs five at a time on the machine's
+23 GB, and 12,998 s over five runs at a time is already more than 30 minutes.
 
 Periphery
 ---------
@@ -859,7 +889,9 @@ takes 1,023 s at ff_hot in place of 520 s. Read once over its first 60 ns at ff_
 column 1 is written to 1 by 13 ns, N2 of the cell holding 0 stands at 2.08 V at 15 ns, is kicked to
 2.10 V by the write of word 1 at 32.6 ns and relaxes to 2.04 V, and ends at 1.915 V at 2.03 us.
 The clean-clone ``make check`` of revision 4a3aa74 printed the same 64.7 mV and 28.1 mV, and its two
-traffic runs took 2,208 s of ngspice time in place of 1,135 s at revision a178a93.
+traffic runs took 2,208 s of ngspice time in place of 1,135 s at revision a178a93. With KLU (revision
+a3fbade, Run time above) the clean-clone ``make check`` of revision b7c37e9 printed 64.7 mV and
+28.5 mV, in 1,330 s.
 
 Timed model
 -----------

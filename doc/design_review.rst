@@ -48,7 +48,7 @@ First review
      - Floating nodes drift while the column takes writes of the other value.
      - high
      - The write drivers drive data only while WEN is high, and park otherwise. The traffic bench takes WEN, EQE and the write wordline enable from the control at 50 MHz, and WBL leaves the drawn cell clear of N2's contact, so a write of one no longer kicks N2 above VDD.
-     - traffic: traffic_dev_mv 64.7 (ff_hot) and 28.1 (sf_hot) after 100 writes of the other value to word 1, two columns of 16 extracted cells (``signoff sim traffic --corner ff_hot,sf_hot`` on revision d2a68f5).
+     - traffic: traffic_dev_mv 64.7 (ff_hot) and 28.5 (sf_hot) after 100 writes of the other value to word 1, two columns of 16 extracted cells (clean-clone ``make check`` of revision b7c37e9, with KLU; 64.7 and 28.1 without it on revision d2a68f5).
    * - R7
      - A strike on the node that gates a lone device leaves two nodes wrong, and gmin restores them in simulation.
      - high
@@ -152,8 +152,8 @@ are from the schematic unless they say otherwise, and name their run.
    * - C6
      - make check took 2035 s on eight cores and 9,000 to 11,800 s of ngspice time.
      - high
-     - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches keep their tolerances and step. function, patterns, read_access and control run with device bypass and read_disturb ends with its last measure window, with every figure unchanged at tt and ss_cold.
-     - make check of revision 4a3aa74, with the drawn cell in every macro bench: 3565 s of wall time on eight cores and 14,275 s of ngspice time over 348 runs (patterns 5,112 s, traffic 2,208 s with two columns of drawn cells, read_disturb 2,039 s, write_2ns 1,501 s, read_access with its planted fault 997 s, function 755 s). Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
+     - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches keep their tolerances and step. function, patterns, read_access and control run with device bypass and read_disturb ends with its last measure window, with every figure unchanged at tt and ss_cold. traffic, read_access, edges and control solve with KLU: every delay of read_access, edges and control moves by at most 0.03 ps at tt and ss_cold, traffic at ff_hot prints the same figures to every digit, and traffic_dev_mv at sf_hot moves by 0.37 mV, within the 1.5 mV that runs at half the step spread over. patterns and function alone take about 6,600 s, so the budget is out of reach while the whole extracted macro runs at five corners (design notes, Run time).
+     - make check of revision b7c37e9, with the drawn cell in every macro bench and KLU now also in traffic, read_access, edges and control: 3018 s of wall time on eight cores and 12,998 s of ngspice time over 348 runs (patterns 5,900 s, read_disturb 1,854 s, traffic 1,330 s with two columns of drawn cells, write_2ns 1,282 s, function 718 s, read_access with its planted fault 637 s). Revision 4a3aa74 took 14,275 s and 3565 s. Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
    * - C7
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
      - medium
@@ -183,7 +183,7 @@ are from the schematic unless they say otherwise, and name their run.
      - The CI budget was nearly spent before the new work.
      - high
      - See C6. The circuit fault is aimed at a short bench.
-     - make check of revision 4a3aa74, with the drawn cell in every macro bench: 3565 s of wall time on eight cores and 14,275 s of ngspice time over 348 runs (patterns 5,112 s, traffic 2,208 s with two columns of drawn cells, read_disturb 2,039 s, write_2ns 1,501 s, read_access with its planted fault 997 s, function 755 s). Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
+     - make check of revision b7c37e9, with the drawn cell in every macro bench and KLU now also in traffic, read_access, edges and control: 3018 s of wall time on eight cores and 12,998 s of ngspice time over 348 runs (patterns 5,900 s, read_disturb 1,854 s, traffic 1,330 s with two columns of drawn cells, write_2ns 1,282 s, function 718 s, read_access with its planted fault 637 s). Revision 4a3aa74 took 14,275 s and 3565 s. Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
 
 Crossings
 ---------

@@ -26,7 +26,7 @@ macro has no trim.
 
 ## Results
 
-Every figure below is from one `make check` run on a clean clone of revision 4a3aa74, in which
+Every figure below is from one `make check` run on a clean clone of revision b7c37e9, in which
 `signoff run` ran each bench at the corners of its row. Every macro bench simulates the bitcell's
 extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`) in every column,
 with every other block as its schematic. The row cell_strike_50fc is from the extracted cell alone.
@@ -56,11 +56,11 @@ run, and the rows that are not met stand in `signoff/pending`.
 | flow_setup, flow_hold (ns, worst of slow and fast with 5 % derate) | at least 0 | 2.31, 0.31 | | | | |
 | hold_dc (mV, project row) | at most 100 | 70 | 876 | 13 | 44 | 18 |
 | hold_gmin (mV, project row) | at most 10 | 0.00003 | 0.37 | 0 | 0.000001 | 0.0000005 |
-| hold_traffic (mV, project row) | at most 100 | | | 64.7 | 28.1 | |
+| hold_traffic (mV, project row) | at most 100 | | | 64.7 | 28.5 | |
 | edges_write, edges_read (ns, project rows) | at least 0 | | 1.52, 3.02 | 0.67, 1.30 | | |
 | clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-That run took 3565 s of wall time for `make check` on eight cores, and 14,275 s of ngspice time
+That run took 3018 s of wall time for `make check` on eight cores, and 12,998 s of ngspice time
 summed over 348 runs, above the budget of 30 minutes and 6,000 s (see `signoff/pending`). It ended
 in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one open row is hold_dc at
 ss_cold. The planted faults (a latch p device at minimum length, a read wordline driver too
