@@ -477,8 +477,8 @@ def access_bench(window=False):
     fall1 = 3 * PERIOD + PERIOD / 2
     cells = column_cells(0, stored) + load_cells(loads)
     # KLU reaches this operating point by gmin stepping, through which .ic holds the cells
-    lines += ["", ".option gmin=1e-15 klu" + BYPASS, ".save v(q) v(ra0) v(xcol0.rbl) v(vdd) v(so) " + ("v(clk) v(olg) " if window else "") + probes(cells),
-              f".tran 50p {count * PERIOD:.1f}n"]
+    saved = "v(q) v(ra0) v(xcol0.rbl) v(vdd) v(so) " + ("v(clk) v(olg) " if window else "") + probes(cells)
+    lines += ["", ".option gmin=1e-15 klu" + BYPASS, ".save " + saved, f".tran 50p {count * PERIOD:.1f}n"]
     measure = access_measure(cells, PERIOD / 2 - 1, fall0, fall1)
     if window:
         measure += window_measure(fall0, fall1, fall1 + PERIOD)
