@@ -446,11 +446,12 @@ specification sets it. The item stands in ``signoff/pending`` with its figure.
 KLU on the remaining benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-traffic, read_access, edges and control still solved with ngspice's default sparse solver. The
-table gives ngspice's elapsed time of the decks that the clean-clone ``make check`` of revision
-4a3aa74 wrote (before, as that run printed them with five runs at a time) and of copies with
-``klu`` added to ``.option`` (after, plain ngspice with three to six runs at a time on the same
-machine). Each copy takes the same number of time points as before.
+traffic, read_access, edges and control solved with ngspice's default sparse solver until revisions
+a3fbade and e872578. The table gives ngspice's elapsed time of the decks that the clean-clone
+``make check`` of revision 4a3aa74 wrote (before, as that run printed them with five runs at a time)
+and of copies with ``klu`` added to ``.option`` (after, plain ngspice with three to six runs at a
+time on the same machine). Where both counts were read (traffic, read_access at both corners, edges
+and control at tt), each copy takes the same number of time points as before, or one more.
 
 .. list-table::
    :header-rows: 1
