@@ -513,7 +513,11 @@ over 348 runs and 3018 s of wall time, against 14,275 s and 3565 s for revision 
 took 5,900 s in place of 5,112 s with an unchanged deck: at tt it took the same 8,732 time points and
 46,141 Newton iterations in 1,232 s against 1,051 s. The difference is the load of the machine, on
 which up to five whole-macro runs share the memory bandwidth, and it is the size of the spread
-between two runs of ``make check``.
+between two runs of ``make check``. The clean-clone ``make check`` of revision 3292bb3, whose benches
+are those of b7c37e9, printed the same figure in every row and took 15,224 s of ngspice time and 3553 s
+of wall time. patterns at tt took the same 8,732 time points and 46,141 Newton iterations there in
+1,443 s. Over these three runs of ``make check`` the same patterns deck at tt took 1,051 s, 1,232 s and
+1,443 s, so the summed time of one run says the machine's speed that day to within about 15 %.
 
 Three attempts at the budget are recorded in this section:
 
