@@ -517,7 +517,8 @@ between two runs of ``make check``. The clean-clone ``make check`` of revision 3
 are those of b7c37e9, printed the same figure in every row and took 15,224 s of ngspice time and 3553 s
 of wall time. patterns at tt took the same 8,732 time points and 46,141 Newton iterations there in
 1,443 s. Over these three runs of ``make check`` the same patterns deck at tt took 1,051 s, 1,232 s and
-1,443 s, so the summed time of one run says the machine's speed that day to within about 15 %.
+1,443 s: the same work took up to 37 % longer from one run to another, so a cut smaller than that
+shows only in the time points and iterations of the runs, not in the sum of one run.
 
 Three attempts at the budget are recorded in this section:
 
