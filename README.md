@@ -63,8 +63,8 @@ run, and the rows that are not met stand in `signoff/pending`.
 That run took 3018 s of wall time for `make check` on eight cores, and 12,998 s of ngspice time
 summed over 348 runs, above the budget of 30 minutes and 6,000 s (see `signoff/pending`). The same
 command on a clean clone of revision 3292bb3, with the same benches, printed the same figures and took
-3553 s and 15,224 s, because the machine ran the same time points more slowly that day. It ended
-in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one open row is hold_dc at
+3553 s and 15,224 s, because the machine ran the same time points more slowly during that run. Both
+ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one open row is hold_dc at
 ss_cold. The planted faults (a latch p device at minimum length, a read wordline driver too
 narrow, a descending March element run upwards, and an open gate contact in the layout) were each
 caught. The datasheet (`doc/datasheet.rst`) gives the timing at each corner.
