@@ -236,8 +236,8 @@ def latch_deck(rbl_at):
     return "\n".join(lines + ending(measure))
 
 
-def column_run(folder, enable_at, pchb_at):
-    return measures(ngspice(folder, "column", column_deck(enable_at, pchb_at)),
+def column_run(folder, name, enable_at, pchb_at):
+    return measures(ngspice(folder, name, column_deck(enable_at, pchb_at)),
                     ["rwl_mid", "rwl_low", "rwl_high", "pchb_mid", "pchb_low", "pchb_high", "so_mid", "so_low",
                      "so_high", "zero_st", "one_st", "wrong_row"], "column")
 
@@ -298,9 +298,10 @@ def bench(folder):
     enable_at = 3.0
     sequence = decode["pchb_mid"] - decode["rwl_mid"]
     pchb_at = enable_at + sequence * 1e9
-    column = column_run(folder, enable_at, pchb_at)
+    # each run keeps its own deck and log, so the ngspice time of both is counted
+    column = column_run(folder, "column_first", enable_at, pchb_at)
     pchb_at = moved(pchb_at, column["pchb_mid"] - column["rwl_mid"] - sequence)
-    column = column_run(folder, enable_at, pchb_at)
+    column = column_run(folder, "column", enable_at, pchb_at)
     error = column["pchb_mid"] - column["rwl_mid"] - sequence
     if abs(error) > SEQUENCE_TOLERANCE:
         raise BenchError(f"column: PCHB is {error * 1e12:.1f} ps off the decode block's sequence")
