@@ -184,8 +184,9 @@ revision 4d75251 the column block drove RWL1 and PCHB as ramps of the decode blo
 latch block drove SO as a ramp, and the same run gave 560.6 ps for the column, 220.8 ps for the
 latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300 and both
 clock minimums 10000 at every corner. The row model_agreement
-runs the bench at tt alone, where its five ngspice runs (the column twice) take about 120 s, about
-80 s of it in the read_access deck.
+runs the bench at tt alone, where its five ngspice runs (the column twice, each with its own deck and
+log so that ``make check`` counts both) took 121 s on revision 52b4db7, 73 s of it in the read_access
+deck (``signoff sim signoff/rcs_sram16x16.toml model --corner tt``).
 
 The waveform of the column deck was read once, at tt on revision 809e5cb (the deck that
 ``signoff sim model --corner tt`` wrote, rerun in plain ngspice with its nodes written out). PCHB
