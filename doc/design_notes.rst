@@ -520,6 +520,10 @@ of wall time. patterns at tt took the same 8,732 time points and 46,141 Newton i
 1,443 s: the same work took up to 37 % longer from one run to another, so a cut smaller than that
 shows only in the time points and iterations of the runs, not in the sum of one run.
 
+The model bench ran its column deck twice under one name, so the second run overwrote the first
+run's log and ``make check`` counted four of its five runs, about 15 s short at tt. Each run now keeps
+its own deck and log (revision 52b4db7).
+
 Three attempts at the budget are recorded in this section:
 
 1. KLU on write_2ns and read_disturb and a 20 ps step on the control bench (revisions c451687 and
