@@ -450,7 +450,7 @@ traffic, read_access, edges and control solved with ngspice's default sparse sol
 a3fbade and e872578. The table gives ngspice's elapsed time of the decks that the clean-clone
 ``make check`` of revision 4a3aa74 wrote (before, as that run printed them with five runs at a time)
 and of copies with ``klu`` added to ``.option`` (after, plain ngspice with three to six runs at a
-time on the same machine). Where both counts were read (traffic, read_access at both corners, edges
+time on the same machine), all with the extracted cell and schematic blocks. Where both counts were read (traffic, read_access at both corners, edges
 and control at tt), each copy takes the same number of time points as before, or one more.
 
 .. list-table::
@@ -523,6 +523,13 @@ shows only in the time points and iterations of the runs, not in the sum of one 
 The model bench ran its column deck twice under one name, so the second run overwrote the first
 run's log and ``make check`` counted four of its five runs, about 15 s short at tt. Each run now keeps
 its own deck and log (revision 52b4db7).
+
+The read_window bench (revision e1c0325), which the datasheet uses for the pin times of a read, was
+read once at tt over its fifth cycle (``signoff sim read_window --corner tt``, extracted cell,
+schematic blocks, waveform written to ``window.txt``). CLK falls through VDD/2 at 90.20 ns, OLG rises
+at 90.31 ns, Q falls at 90.47 ns to the precharged 0, SO rises at 91.16 ns as RBL discharges from
+1.82 V to VSS, and Q is back at 1 at 91.39 ns. The bench prints each of these crossings and no
+figure when one is missing.
 
 Three attempts at the budget are recorded in this section:
 
