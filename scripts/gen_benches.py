@@ -255,6 +255,11 @@ def guarded(name, text):
     return [f"let {name} = {MISSING}", f"meas tran {name} {text}"]
 
 
+def clock_fall(name, fall):
+    """CLK through half of VDD, falling within 1 ns of its nominal fall in ns."""
+    return guarded(name, f"when v(clk)=half fall=1 from={fall - 1:.3f}n to={fall + 1:.3f}n")
+
+
 def missing(names):
     return "let missing = (top le 0) + " + " + ".join(f"({name} lt -1e29)" for name in names)
 
@@ -415,7 +420,7 @@ def window_measure(fall0, fall1, fall2):
     after fall1, and Q falling and coming back in the second read of 1 after fall2."""
     lines = []
     for name, fall in (("clk0", fall0), ("clk1", fall1), ("clk2", fall2)):
-        lines += guarded(name, f"when v(clk)=half fall=1 from={fall - 1:.3f}n to={fall + 1:.3f}n")
+        lines += clock_fall(name, fall)
     lines += guarded("q_fall0", f"when v(q)=half fall=1 from={fall0 - 1:.3f}n to={fall0 + PERIOD / 2:.3f}n")
     lines += guarded("q_rise1", f"when v(q)=half rise=last from={fall1 - 1:.3f}n to={fall1 + PERIOD / 2:.3f}n")
     lines += guarded("q_fall2", f"when v(q)=half fall=1 from={fall2 - 1:.3f}n to={fall2 + PERIOD / 2:.3f}n")

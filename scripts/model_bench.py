@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gen_benches import clock_fall
+
 ROOT = Path(__file__).resolve().parent.parent
 ACCESS_DECK = ROOT / "benches" / "read_access.sp"
 MODEL = ROOT / "model" / "rcs_sram16x16.sv"
@@ -24,6 +26,9 @@ T_CLK_LOW_MIN_PS = 10000.0
 
 # the read of 1 in the read_access bench follows CLK fall at 70 ns
 ACCESS_FALL_NS = 70.0
+
+
+RUNS = set()
 
 
 class BenchError(Exception):
@@ -80,6 +85,10 @@ def error_pct(model, transistors):
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    # a second run under one name would overwrite the first log, whose ngspice time would then go uncounted
+    if deck in RUNS:
+        raise BenchError(f"{name}: a deck of that name has already run in {folder}")
+    RUNS.add(deck)
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -253,8 +262,8 @@ def access_deck(deck_text):
     if len(saved) != 1 or len(ends) != 1:
         raise BenchError("read_access deck has no single .save line or control block")
     body[saved[0]] += " v(clk)"
-    times = guarded("clk_fall", f"when v(clk)=half fall=1 from={ACCESS_FALL_NS - 1:.3f}n to={ACCESS_FALL_NS + 1:.3f}n")
-    times += ['echo "address_at = $&address"', 'echo "q_at = $&q_rise"']
+    times = clock_fall("clk_fall", ACCESS_FALL_NS)
+    times += ['echo "clk_fall = $&clk_fall"', 'echo "address_at = $&address"', 'echo "q_at = $&q_rise"']
     body[ends[0]:ends[0]] = times
     head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {kit}"]

@@ -76,6 +76,19 @@ class Parsing(unittest.TestCase):
                 model_bench.access_deck("title\n.save v(q)\n.end\n")
 
 
+class Runs(unittest.TestCase):
+    def test_second_run_of_a_name_fails(self):
+        done = mock.Mock(returncode=0, stdout="fall = 1.0e-08\n", stderr="")
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(model_bench.subprocess, "run",
+                                                                         return_value=done) as run:
+            model_bench.ngspice(Path(folder), "column", "title\n.end\n")
+            model_bench.ngspice(Path(folder), "column_first", "title\n.end\n")
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.ngspice(Path(folder), "column", "title\n.end\n")
+            self.assertEqual(run.call_count, 2)
+            self.assertEqual((Path(folder) / "column.log").read_text(), "fall = 1.0e-08\n")
+
+
 class Model(unittest.TestCase):
     def test_access_is_setup_plus_clock_to_q(self):
         with tempfile.TemporaryDirectory() as folder:
