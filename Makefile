@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 GENERATED := cells/row_decoder.spice macro/rcs_column.spice macro/rcs_sram16x16.spice \
 	benches/function.sp benches/patterns.sp benches/supply.sp benches/write_2ns.sp \
-	benches/read_disturb.sp benches/read_access.sp benches/read_window.sp benches/edges.sp benches/traffic.sp benches/strike.sp \
+	benches/read_disturb.sp benches/read_access.sp benches/read_window.sp benches/edges.sp benches/traffic_held.spice benches/strike.sp \
 	benches/cell_strike.sp
 
 .PHONY: all netlists test sim bist check clean

@@ -83,6 +83,12 @@ class HeldStates(unittest.TestCase):
             self.assertRegex(deck, rf"(?m)^meas tran held_stb\d+ find v\({re.escape(cell)}\.stb\) at=9n$")
             self.assertRegex(deck, rf"(?m)^\.save .*v\({re.escape(cell)}\.stb\)")
 
+    def test_traffic_holds_words_1_to_15_of_both_columns_at_0(self):
+        text = gen_benches.traffic_held()
+        cells = re.findall(r"^\.ic v\((\S+)\.st\)=0 .*v\(\1\.stb\)=\{vdd\} v\(\1\.n2\)=\{vdd\}$", text, re.M)
+        self.assertEqual(cells, [f"xcol{column}.xcell{word}" for column in (0, 1) for word in range(1, 16)])
+        self.assertIn(".include $ROOT/benches/traffic_held.spice", (ROOT / "benches" / "traffic.sp").read_text())
+
     def test_read_window_is_read_access_with_a_fifth_cycle(self):
         access = gen_benches.access_bench().splitlines()
         window = gen_benches.access_bench(window=True).splitlines()
