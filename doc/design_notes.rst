@@ -520,6 +520,14 @@ of wall time. patterns at tt took the same 8,732 time points and 46,141 Newton i
 1,443 s: the same work took up to 37 % longer from one run to another, so a cut smaller than that
 shows only in the time points and iterations of the runs, not in the sum of one run.
 
+The clean-clone ``make check`` of revision cfd6df3 ran after the machine had been restarted, on
+eight cores, and ran slower. It printed the same figure in every row as that of b7c37e9 and took 20,522 s of ngspice time
+over 349 runs and 4821 s of wall time. patterns at tt took the same 8,732 time points and 46,141
+Newton iterations in 1,515 s, and the five patterns runs took 7,585 s. write_2ns took 19.5 s a run
+against 8.5 s at b7c37e9 (2,924 s for its 150 runs). Its ff_hot samples 1, 10 and 11 each took 1,018
+time points and about 2,800 Newton iterations, and spent 11 to 12 s loading devices. In that run the
+budget is missed by more than three times.
+
 The model bench ran its column deck twice under one name, so the second run overwrote the first
 run's log and ``make check`` counted four of its five runs, about 15 s short at tt. Each run now keeps
 its own deck and log (revision 52b4db7).

@@ -153,7 +153,7 @@ are from the schematic unless they say otherwise, and name their run.
      - make check took 2035 s on eight cores and 9,000 to 11,800 s of ngspice time.
      - high
      - make check sums the ngspice time of every run from its log and fails a log that states none. write_2ns and read_disturb solve with KLU and the control bench steps at 20 ps, with every figure unchanged at tt and ss_cold. reltol 2e-3 with a 1 ns step read 224 wrong bits in patterns at ss_cold, so the whole-macro benches keep their tolerances and step. function, patterns, read_access and control run with device bypass and read_disturb ends with its last measure window, with every figure unchanged at tt and ss_cold. traffic, read_access, edges and control solve with KLU: every delay of read_access, edges and control moves by at most 0.03 ps at tt and ss_cold, traffic at ff_hot prints the same figures to every digit, and traffic_dev_mv at sf_hot moves by 0.37 mV, within the 1.5 mV that runs at half the step spread over. patterns and function alone take about 6,600 s, so the budget is out of reach while the whole extracted macro runs at five corners (design notes, Run time).
-     - make check of revision b7c37e9, with the drawn cell in every macro bench and KLU now also in traffic, read_access, edges and control: 3018 s of wall time on eight cores and 12,998 s of ngspice time over 348 runs (patterns 5,900 s, read_disturb 1,854 s, traffic 1,330 s with two columns of drawn cells, write_2ns 1,282 s, function 718 s, read_access with its planted fault 637 s). Revisions 3292bb3 and b162c08, whose decks take the same time points and iterations, took 15,224 s and 14,778 s, and 3553 s and 3372 s of wall time, while the machine was slower; b162c08 also counts the model bench's first column run. Revision 4a3aa74 took 14,275 s and 3565 s. Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
+     - make check of revision b7c37e9, with the drawn cell in every macro bench and KLU now also in traffic, read_access, edges and control: 3018 s of wall time on eight cores and 12,998 s of ngspice time over 348 runs (patterns 5,900 s, read_disturb 1,854 s, traffic 1,330 s with two columns of drawn cells, write_2ns 1,282 s, function 718 s, read_access with its planted fault 637 s). Revisions 3292bb3 and b162c08, whose decks take the same time points and iterations, took 15,224 s and 14,778 s, and 3553 s and 3372 s of wall time, while the machine was slower; b162c08 also counts the model bench's first column run. Revision 4a3aa74 took 14,275 s and 3565 s. Revision cfd6df3, run after a restart while the machine ran slower, took 20,522 s and 4821 s with the same figures and the same time points of patterns at tt. Revision a178a93, whose traffic bench had capacitor loads, took 12,314 s, and revision 4633376 12,558 s. Revision de77ff7, with the estimated loads, took 14,013 s. The budget is not met and stands in ``signoff/pending``.
    * - C7
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
      - medium

@@ -26,7 +26,7 @@ macro has no trim.
 
 ## Results
 
-Every figure below is from one `make check` run on a clean clone of revision b7c37e9, in which
+Every figure below is from one `make check` run on a clean clone of revision cfd6df3, in which
 `signoff run` ran each bench at the corners of its row. Every macro bench simulates the bitcell's
 extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`) in every column,
 with every other block as its schematic. The row cell_strike_50fc is from the extracted cell alone.
@@ -60,12 +60,13 @@ run, and the rows that are not met stand in `signoff/pending`.
 | edges_write, edges_read (ns, project rows) | at least 0 | | 1.52, 3.02 | 0.67, 1.30 | | |
 | clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-That run took 3018 s of wall time for `make check` on eight cores, and 12,998 s of ngspice time
-summed over 348 runs, above the budget of 30 minutes and 6,000 s (see `signoff/pending`). The same
-command on a clean clone of revision 3292bb3, with the same benches, printed the same figures and took
-3553 s and 15,224 s, because the machine ran the same time points more slowly during that run. Both
-ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one open row is hold_dc at
-ss_cold. The planted faults (a latch p device at minimum length, a read wordline driver too
+That run took 4821 s of wall time for `make check` on eight cores, and 20,522 s of ngspice time
+summed over 349 runs, above the budget of 30 minutes and 6,000 s (see `signoff/pending`). The clean
+clone of revision b7c37e9, whose circuits and benches take the same time points, printed the same
+figures in 3018 s and 12,998 s before the machine was restarted. The same patterns deck at tt took its
+8,732 time points and 46,141 Newton iterations in 1,515 s in the later run and in 1,232 s in the
+earlier one. Both ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one
+open row is hold_dc at ss_cold. The planted faults (a latch p device at minimum length, a read wordline driver too
 narrow, a descending March element run upwards, and an open gate contact in the layout) were each
 caught. The datasheet (`doc/datasheet.rst`) gives the timing at each corner.
 
