@@ -450,8 +450,9 @@ traffic, read_access, edges and control solved with ngspice's default sparse sol
 a3fbade and e872578. The table gives ngspice's elapsed time of the decks that the clean-clone
 ``make check`` of revision 4a3aa74 wrote (before, as that run printed them with five runs at a time)
 and of copies with ``klu`` added to ``.option`` (after, plain ngspice with three to six runs at a
-time on the same machine), all with the extracted cell and schematic blocks. Where both counts were read (traffic, read_access at both corners, edges
-and control at tt), each copy takes the same number of time points as before, or one more.
+time on the same machine), all with the extracted cell and schematic blocks. Where both counts were
+read (traffic, read_access at both corners, edges and control at tt), each copy takes the same number
+of time points as before, or one more.
 
 .. list-table::
    :header-rows: 1
@@ -520,9 +521,9 @@ of wall time. patterns at tt took the same 8,732 time points and 46,141 Newton i
 1,443 s: the same work took up to 37 % longer from one run to another, so a cut smaller than that
 shows only in the time points and iterations of the runs, not in the sum of one run.
 
-The clean-clone ``make check`` of revision cfd6df3 ran after the machine had been restarted, on
-eight cores, and ran slower. It printed the same figure in every row as that of b7c37e9 and took 20,522 s of ngspice time
-over 349 runs and 4821 s of wall time. patterns at tt took the same 8,732 time points and 46,141
+The clean-clone ``make check`` of revision cfd6df3 (extracted cell, schematic blocks) ran on eight
+cores after the machine had been restarted, and ran slower. It printed the same figure in every row as
+that of b7c37e9 and took 20,522 s of ngspice time over 349 runs and 4821 s of wall time. patterns at tt took the same 8,732 time points and 46,141
 Newton iterations in 1,515 s, and the five patterns runs took 7,585 s. write_2ns took 19.5 s a run
 against 8.5 s at b7c37e9 (2,924 s for its 150 runs). Its ff_hot samples 1, 10 and 11 each took 1,018
 time points and about 2,800 Newton iterations, and spent 11 to 12 s loading devices. In that run the
@@ -530,7 +531,8 @@ budget is missed by more than three times.
 
 The model bench ran its column deck twice under one name, so the second run overwrote the first
 run's log and ``make check`` counted four of its five runs, about 15 s short at tt. Each run now keeps
-its own deck and log (revision 52b4db7).
+its own deck and log (revision 52b4db7), and the bench refuses a second run under a name that it has
+already run (revision 8a2aeed).
 
 The read_window bench (revision e1c0325), which the datasheet uses for the pin times of a read, was
 read once at tt over its fifth cycle (``signoff sim read_window --corner tt``, extracted cell,
@@ -917,6 +919,14 @@ The clean-clone ``make check`` of revision 4a3aa74 printed the same 64.7 mV and 
 traffic runs took 2,208 s of ngspice time in place of 1,135 s at revision a178a93. With KLU (revision
 a3fbade, Run time above) the clean-clone ``make check`` of revision b7c37e9 printed 64.7 mV and
 28.5 mV, in 1,330 s.
+
+Since revision cfd6df3 the traffic deck is written by hand and includes its held words from
+``benches/traffic_held.spice``, which ``scripts/gen_benches.py`` types out. ``signoff sim traffic
+--corner sf_hot`` gives 28.464 mV as before. A copy of that run's deck that saves word 1 of both
+columns, words 2 and 15 and WWL1, run to 90 ns in plain ngspice, was read once. The held cells start
+with ST at 0 V and N2 at 1.62 V from the included lines, WWL1 is high at 35, 55 and 75 ns, ST of word 1
+in column 0 rises to 1.61 V by 35 ns and stays there, word 1 of column 1 stays at 0, and words 2 and
+15 hold 0 throughout.
 
 Timed model
 -----------

@@ -307,7 +307,6 @@ def bench(folder):
     enable_at = 3.0
     sequence = decode["pchb_mid"] - decode["rwl_mid"]
     pchb_at = enable_at + sequence * 1e9
-    # each run keeps its own deck and log, so the ngspice time of both is counted
     column = column_run(folder, "column_first", enable_at, pchb_at)
     pchb_at = moved(pchb_at, column["pchb_mid"] - column["rwl_mid"] - sequence)
     column = column_run(folder, "column", enable_at, pchb_at)

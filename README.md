@@ -66,9 +66,9 @@ clone of revision b7c37e9, whose circuits and benches take the same time points,
 figures in 3018 s and 12,998 s before the machine was restarted. The same patterns deck at tt took its
 8,732 time points and 46,141 Newton iterations in 1,515 s in the later run and in 1,232 s in the
 earlier one. Both ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one
-open row is hold_dc at ss_cold. The planted faults (a latch p device at minimum length, a read wordline driver too
-narrow, a descending March element run upwards, and an open gate contact in the layout) were each
-caught. The datasheet (`doc/datasheet.rst`) gives the timing at each corner.
+open row is hold_dc at ss_cold. The planted faults (a latch p device at minimum length, a read
+wordline driver too narrow, a descending March element run upwards, and an open gate contact in the
+layout) were each caught. The datasheet (`doc/datasheet.rst`) gives the timing at each corner.
 
 ## Commands
 
