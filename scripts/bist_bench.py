@@ -71,12 +71,18 @@ def faulty_model(folder, patch):
     return copy / MODEL
 
 
+def status(failures, unknown):
+    """Exit status of a run outside signoff: 1 when the bench printed a failure or an unknown output."""
+    return 1 if failures or unknown else 0
+
+
 def main():
+    # signoff judges the printed figures itself, so only a run of its own fails on them
     if os.environ.get("SIGNOFF_DIR"):
         bench(Path(os.environ["SIGNOFF_DIR"]))
-    else:
-        with tempfile.TemporaryDirectory(prefix="bist_") as folder:
-            bench(Path(folder))
+        return 0
+    with tempfile.TemporaryDirectory(prefix="bist_") as folder:
+        return status(*bench(Path(folder)))
 
 
 def bench(folder):
@@ -111,11 +117,12 @@ def bench(folder):
 
     print(f"failures = {failures}")
     print(f"x_after_reset = {unknown}")
+    return failures, unknown
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,6 @@
+import os
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -41,6 +44,26 @@ class Parsing(unittest.TestCase):
             source.write_text("module broken; initial begin end\n")
             with self.assertRaises(bist_bench.BenchError):
                 bist_bench.simulate(Path(folder), [source], "broken")
+
+
+class ExitStatus(unittest.TestCase):
+    def test_printed_failure_fails(self):
+        self.assertEqual(bist_bench.status(0, 0), 0)
+        self.assertEqual(bist_bench.status(1, 0), 1)
+        self.assertEqual(bist_bench.status(0, 2), 1)
+
+    def test_descending_fault_fails_the_command(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy = Path(folder)
+            for part in ("model", "rtl", "scripts", "tests"):
+                shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+            subprocess.run(["patch", "-p1", "--quiet", "-i", "tests/faults/bist_descending_upwards.patch"], cwd=copy,
+                           check=True)
+            environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+            result = subprocess.run([sys.executable, "scripts/bist_bench.py"], cwd=copy, env=environment,
+                                    capture_output=True, text=True, timeout=300)
+        self.assertIn("failures = 1", result.stdout)
+        self.assertEqual(result.returncode, 1)
 
 
 if __name__ == "__main__":
