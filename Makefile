@@ -2,7 +2,7 @@ CONFIG := signoff/rcs_sram16x16.toml
 PYTHON ?= python3
 # a whole-macro run holds about 3.5 GB, so at most five run at once on 24 GB
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
-GENERATED := cells/row_decoder.spice macro/rcs_column.spice macro/rcs_sram16x16.spice \
+GENERATED := cells/row_decoder.spice macro/decoder_row.spice macro/rcs_column.spice macro/rcs_sram16x16.spice \
 	benches/function.sp benches/patterns.sp benches/supply.sp benches/write_2ns.sp \
 	benches/read_disturb.sp benches/read_access.sp benches/read_window.sp benches/edges.sp benches/traffic_held.spice benches/strike.sp \
 	benches/cell_strike.sp
@@ -48,11 +48,16 @@ clean:
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/gds/rcs_bitcell.gds build/gds/rcs_bitcell_array.gds
+BITCELL_LOAD := build/load/rcs_bitcell_load.spice
 
 .PHONY: layout
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(BITCELL_LOAD)
 
 $(LAYOUT_GDS) &: layout/rcs_bitcell.tcl
 	rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rcs_bitcell.tcl </dev/null
 	test -s build/gds/rcs_bitcell.gds && test -s build/gds/rcs_bitcell_array.gds
+
+# the idle cells of the write_2ns and read_disturb columns, from the drawn cell
+$(BITCELL_LOAD): build/gds/rcs_bitcell.gds scripts/bitcell_load.py
+	$(PYTHON) scripts/bitcell_load.py build/gds/rcs_bitcell.gds $(MAGICRC) $@

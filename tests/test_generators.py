@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches  # noqa: E402
 import gen_macro  # noqa: E402
+import gen_row_decoder  # noqa: E402
 
 
 class WordValues(unittest.TestCase):
@@ -111,10 +112,43 @@ class HeldStates(unittest.TestCase):
             self.assertLess(control.index('echo "lost_states'), control.index(f'echo "{figure} ='))
 
     def test_written_cells_are_checked_before_their_measurement(self):
-        self.assertIn("meas tran held_st0 find v(xcol0.xcell6.st) at=8n", gen_benches.write_bench())
+        deck = gen_benches.write_bench()
+        for node in ("st", "n1", "stb", "n2"):
+            self.assertIn(f"meas tran held_{node}0 find v(xcell6.{node}) at=8n", deck)
         deck = gen_benches.disturb_bench()
-        for index, cell in enumerate(("xcol0.xcell0", "xcol1.xcell0")):
-            self.assertIn(f"meas tran held_stb{index} find v({cell}.stb) at=10n", deck)
+        for index, cell in enumerate(("xcol0_cell0", "xcol1_cell0", "xcol0_cell1", "xcol1_cell1")):
+            for node in ("st", "n1", "stb", "n2"):
+                self.assertIn(f"meas tran held_{node}{index} find v({cell}.{node}) at=10n", deck)
+        self.assertEqual(deck.count("let lost_states = lost_states +"), 4)
+
+    def test_floating_nodes_are_judged_against_their_own_rail(self):
+        deck = gen_benches.disturb_bench()
+        self.assertIn("meas tran held_n10 find v(xcol0_cell0.n1) at=10n\nlet held = held_n10\n"
+                      "let cell_off = cell_off + (abs(held - 0) gt 0.1 * top)", deck)
+        self.assertIn("meas tran held_n21 find v(xcol1_cell0.n2) at=10n\nlet held = held_n21\n"
+                      "let cell_off = cell_off + (abs(held - 0) gt 0.1 * top)", deck)
+        self.assertIn("meas tran held_n21 find v(xcol1_cell0.n2) at=10n", deck)
+        self.assertIn("meas tran held_n20 find v(xcol0_cell0.n2) at=10n\nlet held = held_n20\n"
+                      "let cell_off = cell_off + (abs(held - top) gt 0.1 * top)", deck)
+
+
+class OneColumnBenches(unittest.TestCase):
+    def test_write_column_has_one_drawn_cell_and_one_decoder_row(self):
+        deck = gen_benches.write_bench()
+        self.assertEqual(re.findall(r"^(X\S+) .* rcs_bitcell$", deck, re.M), ["Xcell6"])
+        self.assertEqual(len(re.findall(r"^Xidle\d+ low high wbl wblb low rbl vdd 0 0 0 vdd vdd rcs_bitcell_load$",
+                                        deck, re.M)), 15)
+        self.assertEqual(len(re.findall(r"^Xrow6_\d+ wwl6 wwlb6 low high .* rcs_bitcell_load$", deck, re.M)), 15)
+        self.assertEqual(re.findall(r"^X\S+ .* decoder_row$", deck, re.M), ["Xrow6 en_w high high wwl6 wwlb6 vdd 0 decoder_row"])
+        self.assertNotIn("row_decoder", deck)
+
+    def test_disturb_columns_hold_their_own_value(self):
+        deck = gen_benches.disturb_bench()
+        self.assertEqual(len(re.findall(r"^Xcol0_idle\d+ .* 0 0 vdd vdd rcs_bitcell_load$", deck, re.M)), 14)
+        self.assertEqual(len(re.findall(r"^Xcol1_idle\d+ .* vdd vdd 0 0 rcs_bitcell_load$", deck, re.M)), 14)
+        self.assertIn("Xcol1_cell0 wwl0 wwlb0 col1_wbl col1_wblb rwl0 col1_rbl vdd 0 rcs_bitcell", deck)
+        self.assertIn(".ic v(xcol1_cell1.st)={vdd} v(xcol1_cell1.n1)={vdd} v(xcol1_cell1.stb)=0 v(xcol1_cell1.n2)=0", deck)
+        self.assertEqual(len(re.findall(r"^X\S+ .* decoder_row$", deck, re.M)), 3)
 
 
 class Netlists(unittest.TestCase):
@@ -127,6 +161,17 @@ class Netlists(unittest.TestCase):
         macro = gen_macro.macro()
         self.assertEqual(len(re.findall(r"^Xcolumn\d+ ", macro, re.M)), 16)
         self.assertEqual(len(re.findall(r"^Xlatch\d+ ", macro, re.M)), 16)
+
+    def test_decoder_row_is_a_row_of_the_decoder(self):
+        row = [line.split() for line in gen_row_decoder.decoder_row().splitlines() if line.startswith("X")]
+        decoder = [line.split() for line in gen_row_decoder.netlist().splitlines() if line.startswith("X")]
+        names = {"nand": "nand5", "sa": "sa5", "sb": "sb5", "pre": "pre5", "HI": "hi1", "LO": "lo1", "WL": "WL5",
+                 "WLB": "WLB5"}
+        renamed = [[field[0][:-1] + "5" + field[0][-1] if field[0].startswith(("XNR", "XPR")) else field[0] + "5"]
+                   + [names.get(net, net) for net in field[1:5]] + field[5:] for field in row]
+        self.assertEqual(len(row), 12)
+        for device in renamed:
+            self.assertIn(device, decoder)
 
     def test_committed_netlists_are_current(self):
         self.assertEqual((ROOT / "macro" / "rcs_column.spice").read_text(), gen_macro.column())

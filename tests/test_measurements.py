@@ -119,9 +119,9 @@ def flat(level):
 
 
 class WriteTime(unittest.TestCase):
-    cell = "xcol0.xcell6"
+    cell = "xcell6"
 
-    def nodes(self, crossing=None, st_end=(1.8, 0.0), set_level=0.0):
+    def nodes(self, crossing=None, st_end=(1.8, 0.0), set_level=0.0, set_node="st"):
         """The wordline crosses half-way at 1.05, 10.05 and 30.05 ns; crossing gives each node's write of one."""
         crossing = crossing or {"st": 10.6, "n1": 10.5, "stb": 10.7, "n2": 10.8}
         wordline = [(0, 0)]
@@ -130,7 +130,7 @@ class WriteTime(unittest.TestCase):
         nodes = {"wwl6": wordline}
         for node, true_node in (("st", True), ("n1", True), ("stb", False), ("n2", False)):
             low, high = (0.0, 1.8) if true_node else (1.8, 0.0)
-            first = set_level if node == "st" else low
+            first = set_level if node == set_node else low
             points = [(0, first), (9.0, first), (9.1, low)] + edge(crossing[node], low, high)
             written_one = st_end[0] if node == "st" else high
             written_zero = st_end[1] if node == "st" else low
@@ -164,6 +164,11 @@ class WriteTime(unittest.TestCase):
         self.assertNotIn("fails", figures)
         self.assertNotIn("write_ns", figures)
 
+    def test_floating_node_off_its_rail_before_the_write_prints_no_figure(self):
+        figures, _ = self.run_case(set_level=1.8 - 0.3, set_node="n2")
+        self.assertEqual(figures["lost_states"], 1)
+        self.assertNotIn("fails", figures)
+
     def test_level_within_a_tenth_of_vdd_is_held(self):
         figures, _ = self.run_case(set_level=0.15)
         self.assertEqual(figures["lost_states"], 0)
@@ -178,7 +183,7 @@ class WriteTime(unittest.TestCase):
 
 
 class ReadDisturb(unittest.TestCase):
-    cells = (("xcol0.xcell0", 0), ("xcol1.xcell0", 1))
+    cells = (("xcol0_cell0", 0), ("xcol1_cell0", 1))
 
     def nodes(self, bumps=None, so=(0.0, 1.8), held=None):
         """Each node at the rail of its cell's stored value; bumps: {(column, node): (time ns, volts)}."""
@@ -234,9 +239,27 @@ class ReadDisturb(unittest.TestCase):
         self.assertEqual(figures["lost_states"], 1)
         self.assertNotIn("dv_mv", figures)
 
+    def test_floating_node_lost_before_the_read_prints_no_figure(self):
+        figures, _ = self.run_case(held={(0, "n1"): 0.3})
+        self.assertEqual(figures["lost_states"], 1)
+        self.assertNotIn("dv_mv", figures)
+
+    def test_held_cell_of_the_other_word_is_checked(self):
+        nodes = self.nodes()
+        for node, level in (("st", 1.8), ("n1", 1.8), ("stb", 0.0), ("n2", 0.6)):
+            nodes[f"xcol1_cell1.{node}"] = flat(level)
+        measure = gen_benches.disturb_measure(held=(("xcol1_cell1", 1),))
+        figures, _ = run_deck(measure_deck(nodes, 24, measure))
+        self.assertEqual(figures["lost_states"], 1)
+        self.assertNotIn("dv_mv", figures)
+        nodes["xcol1_cell1.n2"] = flat(0.1)
+        figures, _ = run_deck(measure_deck(nodes, 24, measure))
+        self.assertEqual(figures["lost_states"], 0)
+        self.assertIn("dv_mv", figures)
+
     def test_missing_node_prints_no_figure(self):
         nodes = self.nodes()
-        del nodes["xcol1.xcell0.n2"]
+        del nodes["xcol1_cell0.n2"]
         figures, _ = run_deck(measure_deck(nodes, 24, gen_benches.disturb_measure()))
         self.assertNotIn("dv_mv", figures)
 
