@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Writes rcs_bitcell_load, the drawn cell as an idle cell of a column is seen by its lines: the extracted access
 devices and read stack with every wire capacitance, and the storage nodes as ports that a bench ties to the levels
-of the stored bit. The latch devices and the capacitors on the storage nodes alone are left out."""
+of the stored bit. The latch devices, their own nets and the capacitors between storage nodes and rails are left
+out."""
 import re
 import subprocess
 import sys
@@ -101,10 +102,9 @@ def reduce(text):
             if name in kept:
                 lines.append(" ".join([name] + nets + rest))
             continue
-        if set(nets) <= fixed:
+        # a capacitor between nets that the bench ties, or onto a net of the latch alone, is left out
+        if set(nets) <= fixed or not set(nets) <= known:
             continue
-        if not set(nets) <= known:
-            raise LoadError(f"{name} joins {' and '.join(nets)}, a net that the load does not keep")
         if rest[0][0] not in "sS" and farads(rest[0]) == 0:
             continue
         lines.append(" ".join([name] + nets + rest))

@@ -57,9 +57,9 @@ class Reduction(unittest.TestCase):
         with self.assertRaises(bitcell_load.LoadError):
             bitcell_load.reduce(CELL.replace("X3 a_n2# WWLB WBLB", "X3 a_st# WWLB WBLB"))
 
-    def test_capacitor_on_a_dropped_net_fails(self):
-        with self.assertRaises(bitcell_load.LoadError):
-            bitcell_load.reduce(CELL.replace("C2 RBL WBLB", "C2 RBL a_inner#"))
+    def test_capacitor_on_a_net_of_the_latch_is_left_out(self):
+        cell = CELL.replace("X5 VDD a_st# a_stb# VDD", "X5 VDD a_gate# a_stb# VDD").replace("C2 RBL WBLB", "C2 RBL a_gate#")
+        self.assertNotIn("C2", device_lines(bitcell_load.reduce(cell)))
 
     def test_garbled_or_missing_netlist_fails(self):
         with self.assertRaises(bitcell_load.LoadError):
