@@ -68,7 +68,7 @@ Xdut a0 a1 a2 a3 en
 Xrow5 wl5 wlb5 vdd 0 write_row
 Xrow10 wl10 wlb10 vdd 0 write_row
 
-.tran 2p 18n
+.tran 10p 18n
 
 .control
 set num_threads=1
