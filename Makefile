@@ -1,7 +1,14 @@
 CONFIG := signoff/rcs_sram16x16.toml
 PYTHON ?= python3
-# a whole-macro run holds about 3.5 GB, so at most five run at once on 24 GB
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
+# One whole-macro run holds MACRO_RUN_MB, so the macro's configuration takes as many jobs as the memory
+# holds, leaving RESERVE_MB, and the other configurations run beside it on the cores that are left.
+MACRO_RUN_MB ?= 4000
+RESERVE_MB ?= 2000
+CORES := $(shell nproc)
+MEMORY_MB := $(shell awk '/^MemTotal/ {print int($$2 / 1024)}' /proc/meminfo)
+JOBS ?= $(shell n=$$(( ($(MEMORY_MB) - $(RESERVE_MB)) / $(MACRO_RUN_MB) )); \
+	[ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)
+SIDE_JOBS ?= $(shell n=$$(( $(CORES) - $(JOBS) )); [ $$n -lt 1 ] && n=1; echo $$n)
 GENERATED := cells/row_decoder.spice macro/decoder_row.spice macro/rcs_column.spice macro/rcs_sram16x16.spice \
 	benches/function.sp benches/patterns.sp benches/supply.sp benches/write_2ns.sp \
 	benches/read_disturb.sp benches/read_access.sp benches/read_window.sp benches/edges.sp benches/traffic_held.spice benches/strike.sp \
@@ -34,13 +41,22 @@ check:
 	$(MAKE) --no-print-directory test && \
 	$(MAKE) --no-print-directory layout && \
 	echo "pending rows (signoff/pending):" && cat signoff/pending && \
-	status=0; runs=""; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run -j $(JOBS) $$config || status=1; \
-		runs="$$runs build/signoff/$$(basename $$config .toml)"; \
+	echo "jobs: $(JOBS) for $(CONFIG), $(SIDE_JOBS) for each other configuration beside it" && \
+	mkdir -p build/check || exit 1; \
+	status=0; runs="build/signoff/$$(basename $(CONFIG) .toml)"; side=""; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		signoff run -j $(SIDE_JOBS) $$config >build/check/$$name.log 2>&1 & side="$$side $$!:$$name"; \
+		runs="$$runs build/signoff/$$name"; \
+	done; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	for job in $$side; do \
+		wait $${job%%:*} || status=1; \
+		echo "signoff run of $${job#*:} (build/check/$${job#*:}.log):"; cat build/check/$${job#*:}.log; \
 	done; \
 	$(PYTHON) scripts/ngspice_time.py $$runs || status=1; \
-	echo "make check wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "make check wall time: $$(( $$(date +%s) - start )) s (budget 3600 s on eight cores)"; \
 	exit $$status
 
 clean:
