@@ -59,7 +59,7 @@ def main(arguments):
             print(f"  {line}")
         return 1
     total = sum(time for _, time in per_bench.values())
-    print(f"ngspice time: {total:.0f} s in {len(found)} runs (budget 6000 s)")
+    print(f"ngspice time: {total:.0f} s in {len(found)} runs (budget 12000 s)")
     return 0
 
 
