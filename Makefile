@@ -11,7 +11,7 @@ JOBS ?= $(shell n=$$(( ($(MEMORY_MB) - $(RESERVE_MB)) / $(MACRO_RUN_MB) )); \
 SIDE_JOBS ?= $(shell n=$$(( $(CORES) - $(JOBS) )); [ $$n -lt 1 ] && n=1; echo $$n)
 GENERATED := cells/row_decoder.spice macro/decoder_row.spice macro/rcs_column.spice macro/rcs_sram16x16.spice \
 	benches/function.sp benches/patterns.sp benches/supply.sp benches/write_2ns.sp \
-	benches/read_disturb.sp benches/read_access.sp benches/read_window.sp benches/edges.sp benches/traffic_held.spice benches/strike.sp \
+	benches/read_disturb.sp benches/read_access.sp benches/read_window.sp benches/edges.sp benches/traffic_column.spice benches/strike.sp \
 	benches/cell_strike.sp
 
 .PHONY: all netlists test sim bist check clean

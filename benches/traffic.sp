@@ -1,7 +1,8 @@
 traffic bench: a cell holding 0 and a cell holding 1 under 100 writes of the other value to other words of their columns
 
 .include $ROOT/macro/rcs_control.spice
-.include $ROOT/macro/rcs_column.spice
+.include $ROOT/benches/traffic_column.spice
+.include $ROOT/build/load/rcs_bitcell_load.spice
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -38,17 +39,16 @@ Xwdec wal0 wal1 wal2 wal3 en_w wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 vdd 0 row_decoder
 Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4
 
-* two columns of 16 drawn cells: word 0 of column 0 is written with 0 and of column 1 with 1,
-* word 1 takes the other value in every later cycle, and words 2 to 15 hold 0
+* two columns: word 0 of column 0 is written with 0 and of column 1 with 1, word 1 takes the
+* other value in every later cycle, and words 2 to 15 are idle cells holding 0
 Xcol0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + rwl0 low low low low low low low low low low low low low low low
-+ pchb dl0 wen eqe so0 vdd 0 rcs_column
++ pchb dl0 wen eqe so0 vdd 0 traffic_column
 Xcol1 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + rwl0 low low low low low low low low low low low low low low low
-+ pchb dl1 wen eqe so1 vdd 0 rcs_column
-.include $ROOT/benches/traffic_held.spice
++ pchb dl1 wen eqe so1 vdd 0 traffic_column
 
 .option gmin=1e-19 klu
 .save v(xcol0.xcell0.st) v(xcol0.xcell0.n1) v(xcol0.xcell0.stb) v(xcol0.xcell0.n2) v(xcol1.xcell0.st) v(xcol1.xcell0.n1) v(xcol1.xcell0.stb) v(xcol1.xcell0.n2) v(vdd)

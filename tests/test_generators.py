@@ -84,11 +84,16 @@ class HeldStates(unittest.TestCase):
             self.assertRegex(deck, rf"(?m)^meas tran held_stb\d+ find v\({re.escape(cell)}\.stb\) at=9n$")
             self.assertRegex(deck, rf"(?m)^\.save .*v\({re.escape(cell)}\.stb\)")
 
-    def test_traffic_holds_words_1_to_15_of_both_columns_at_0(self):
-        text = gen_benches.traffic_held()
+    def test_traffic_holds_word_1_of_both_columns_at_0_and_idles_words_2_to_15(self):
+        text = gen_benches.traffic_column()
         cells = re.findall(r"^\.ic v\((\S+)\.st\)=0 .*v\(\1\.stb\)=\{vdd\} v\(\1\.n2\)=\{vdd\}$", text, re.M)
-        self.assertEqual(cells, [f"xcol{column}.xcell{word}" for column in (0, 1) for word in range(1, 16)])
-        self.assertIn(".include $ROOT/benches/traffic_held.spice", (ROOT / "benches" / "traffic.sp").read_text())
+        self.assertEqual(cells, ["xcol0.xcell1", "xcol1.xcell1"])
+        self.assertEqual(re.findall(r"^Xcell(\d+) .* rcs_bitcell$", text, re.M), ["0", "1"])
+        idle = re.findall(r"^Xcell(\d+) WWL\1 WWLB\1 WBL WBLB RWL\1 RBL VDD VSS VSS VSS VDD VDD rcs_bitcell_load$", text, re.M)
+        self.assertEqual(idle, [str(word) for word in range(2, 16)])
+        deck = (ROOT / "benches" / "traffic.sp").read_text()
+        self.assertIn(".include $ROOT/benches/traffic_column.spice", deck)
+        self.assertEqual(deck.count(" traffic_column\n"), 2)
 
     def test_read_window_is_read_access_with_a_fifth_cycle(self):
         access = gen_benches.access_bench().splitlines()
