@@ -336,6 +336,313 @@ The following cuts were tried and rejected because they moved a figure.
 * patterns with ``abstol=1e-10 vntol=1e-5``: every read right at ss_cold with Q within 1.5 mV, and
   47,424 Newton iterations against 47,658 (1274 s against 1242 s), so nothing was gained.
 
+One-column write and disturb benches
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+write_2ns and read_disturb each simulated two full decoders and whole columns of drawn cells, though
+each judges one or two cells. They now keep the judged cell's own column with its precharge, write
+driver and sense, and only the decoder rows that they use (``macro/decoder_row.spice``, one row of
+``row_decoder`` typed out from the same sizes). The other words of the column, and in write_2ns the
+other cells of row 6, are idle cells (``rcs_bitcell_load``). An idle cell is the drawn cell's own
+extraction with the latch left out, that is the access devices, the read stack and every wire
+capacitance, with its four storage nodes tied to the rails of the stored bit. ``make layout``
+extracts it from ``build/gds/rcs_bitcell.gds`` with ``scripts/bitcell_load.py``, so it follows the
+layout and is never committed. Words 0 and 1 of read_disturb and word 6 of write_2ns stay drawn
+cells, because they are written or read. The kit devices of write_2ns go from 778 to 278, and those of
+read_disturb from 1,114 to 394.
+
+Every held cell is now checked on all four nodes before the bench measures (within a tenth of VDD of
+the rail of its stored bit), at 8 ns in write_2ns and at 10 ns in read_disturb, where the cells of word
+1, which are only held until their write, are checked as well.
+
+The table gives the 30 mismatch samples of each corner (``signoff sim signoff/rcs_sram16x16.toml
+write_2ns -j 1`` and the same for read_disturb, extracted cell, schematic blocks), before on a copy of
+revision 8f8b9e9 and after on the decks of revision 53067fb, with one run at a time on a machine that
+other simulations loaded. Time is ngspice's elapsed time summed over the 30 runs. The draws land on
+other devices after the change, so the samples are a new record and only their spread compares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - write_ns median, slowest (ns), before
+     - after
+     - dv_mv median, largest (mV), before
+     - after
+     - Time before, after (s)
+   * - tt
+     - 0.927, 0.967
+     - 0.931, 0.956
+     - 7.81, 7.91
+     - 7.71, 7.84
+     - 270, 84 and 322, 81
+   * - ss_cold
+     - 1.655, 1.713
+     - 1.645, 1.714
+     - 5.99, 10.27
+     - 5.88, 6.00
+     - 347, 73 and 651, 72
+   * - ff_hot
+     - 0.508, 0.545
+     - 0.519, 0.543
+     - 14.56, 16.32
+     - 14.85, 17.15
+     - 259, 75 and 325, 66
+   * - sf_hot
+     - 1.277, 1.332
+     - 1.283, 1.317
+     - 6.49, 6.72
+     - 6.49, 6.66
+     - 259, 77 and 329, 69
+   * - fs_hot
+     - 0.512, 0.549
+     - 0.523, 0.548
+     - 11.67, 12.86
+     - 11.87, 13.35
+     - 273, 77 and 346, 73
+
+Every sample of both decks writes both values (fails 0), reads both values (read_errors 0) and holds
+its cells (lost_states 0). write_2ns took 1,407 s before and 386 s after for its 150 runs, and
+read_disturb 1,973 s and 361 s. Without mismatch at tt (``signoff sim ... --corner tt --samples 0``)
+write_2ns takes 2.8 s in place of 9.3 s with write_ns 0.927 ns against 0.924 ns, and read_disturb
+2.4 s in place of 11.1 s with dv_mv 7.73 mV against 7.80 mV. The write wordline rises 0.20 ns
+earlier after the change, because EN_W now drives one row's nand in place of sixteen, and write_ns
+is timed from the wordline.
+
+The largest ss_cold disturbance before, 10.27 mV in sample 23, came from an operating point that
+ngspice reached only by its transient fallback after gmin and source stepping failed (as in 5 of the
+30 ss_cold samples of read_disturb and 2 of write_2ns). N1 of the cell holding 1 was still 10 mV below
+VDD when the read window opened at 10 ns. After the change no sample of either deck falls back. Every
+operating point of write_2ns and all but ff_hot of read_disturb are reached by dynamic gmin stepping,
+and those of read_disturb at ff_hot directly. The held-state check above is what each bench relies on.
+
+read_disturb spent 3.2 s of its 11.1 s at tt reading its deck and 4.2 s on its operating point. Its
+stimulus has four PWL sources of two to ten points, and its measures run in the .control block after
+the simulation. The time went into expanding the kit's devices, each of which is a subcircuit with its
+own binned model card, about 150 deck lines a device (174,457 lines for 1,114 devices). The two
+decoders held 496 of those devices and the 28 held cells 392. The one-column deck reads 63,418 lines
+in 1.1 s and reaches its operating point in 0.2 s.
+
+The waveform of each new deck was read once at tt, with its nodes written out by ``wrdata`` on a copy
+of the ``signoff sim`` run. In write_2ns the first pulse (WWL6 from 1.32 to 5.47 ns) rewrites the zero,
+WBL and WBLB swap at 8.36 ns, and the 2 ns pulse from 10.32 ns writes the one with N1, STB, ST and N2
+crossing half of VDD at 10.58, 10.47, 10.80 and 11.25 ns. After the pulse from 30.32 ns N1, STB, N2
+and ST cross at 30.39, 30.61, 30.78 and 30.82 ns, and at 47 ns the cell holds 0 with N1 56 mV below
+VSS and N2 64 mV above VDD from the wordline edges. RBL stays precharged. In read_disturb WWL0 writes
+word 0 from 2.24 to 6.40 ns, the data swap at 8.36 ns, PCHB rises at 10.13 ns and RWL0 is high from
+11.22 to 19.37 ns. RBL of the column holding 1 falls at 11.61 ns and its SO rises at 11.73 ns, while RBL
+of the column holding 0 stays at 1.80 V. WWL1 from 12.24 to 17.30 ns flips word 1 of both columns (ST
+crosses at 12.67 and 12.68 ns), and the read cells stay at their levels (ST of the cell holding 1
+between 1.796 and 1.807 V).
+
+Wordline driver rows and the planted fault
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The planted fault narrow_wordline_driver reran read_access at its five corners after every other
+run, one at a time, and only ss_cold caught it. The decoder bench, which no row used, now carries the
+wordline driver's budget as three rows at every corner: wordline_delay (EN to WL at 50 % into a row of
+sixteen drawn cells, at most 0.5 ns), and wordline_skew and wordline_skew_fall (WL to WLB at 50 % on
+the rising and the falling wordline, at most 100 ps). The fault now fails wordline_delay.
+
+The bench stepped at 2 ps, 9,044 time points and 39 s at tt. With a 10 ps step it takes 1,844 points
+and 13.5 s, and every printed delay moves by at most 0.31 ps (t_en_wl_ns 0.23668 against 0.23677 ns,
+t_wl_off_ns 0.32381 against 0.32412 ns, t_wl_wlb_skew_ps 7.01 against 6.85 ps, t_skew_fall_ps 5.84
+against 5.63 ps) and v_unsel_max_mv by 0.6 uV (plain ngspice on copies of the ``signoff sim decoder
+--corner tt`` deck). A 5 ps step took 19.7 s with every delay within 0.06 ps, and a 20 ps step 7.7 s
+with the delays up to 1.2 ps later and the skews 0.4 ps and 0.6 ps lower.
+
+.. list-table:: decoder bench (``signoff sim signoff/rcs_sram16x16.toml decoder``, revision 040030a, extracted cell, schematic decoder)
+   :header-rows: 1
+
+   * - Corner
+     - t_en_wl_ns
+     - t_wl_wlb_skew_ps
+     - t_skew_fall_ps
+     - t_en_wl_ns with the fault
+     - t_wl_wlb_skew_ps with the fault
+   * - tt
+     - 0.237
+     - 6.9
+     - 5.6
+     - 1.236
+     - 1027
+   * - ss_cold
+     - 0.375
+     - 38.0
+     - 20.8
+     - 2.130
+     - 1819
+   * - ff_hot
+     - 0.187
+     - 7.0
+     - 16.4
+     - 0.843
+     - 667
+   * - sf_hot
+     - 0.290
+     - 9.5
+     - 7.9
+     - 1.645
+     - 1391
+   * - fs_hot
+     - 0.206
+     - 17.5
+     - 22.7
+     - 0.883
+     - 680
+
+The fault columns come from a patched copy (the patch applied, ``python3 scripts/gen_row_decoder.py``,
+then the same command). wordline_delay fails at all five corners, so each of the fault's five runs
+catches it, in about 11 s a run in place of about 68 s for read_access. The falling skew with the
+fault stays within its limit (62.9 ps at ss_cold), because the fault narrows only the pull-up.
+
+traffic with idle cells
+^^^^^^^^^^^^^^^^^^^^^^^
+
+traffic holds words 2 to 15 of its two columns at 0 while word 1 is written, and judges word 0.
+Words 2 to 15 are now idle cells (``benches/traffic_column.spice``, typed out by
+``scripts/gen_benches.py``), which leaves 224 latch devices and 56 capacitors out of the deck. Word 1
+stays a drawn cell, because it flips in every cycle. The deck takes the same time points as before.
+
+.. list-table:: hold_traffic (``signoff sim signoff/rcs_sram16x16.toml traffic``, extracted cell, schematic blocks)
+   :header-rows: 1
+
+   * - Deck
+     - ff_hot traffic_dev_mv, one_dev_mv (mV)
+     - sf_hot traffic_dev_mv, one_dev_mv (mV)
+     - Time at ff_hot (s)
+   * - revision 8f8b9e9
+     - 64.668, 5.342
+     - 28.464, 7.719
+     - 680
+   * - revision e59cd70
+     - 65.021, 5.343
+     - 28.467, 7.723
+     - 553
+
+traffic_dev_mv moves by 0.35 mV at ff_hot and 0.003 mV at sf_hot, inside the 1.5 mV over which the
+solver and step settings spread it (KLU on the remaining benches, below) and 35 mV from its limit. The
+two times come from plain ngspice runs of the two ``signoff sim`` decks at ff_hot made side by side,
+26,277 and 26,276 time points, with 517 s and 420 s of device loading. Run one at a time under other
+loads they took 589 s and 573 s, and the copy of the deck before the generator wrote it 516 s. The
+deck has 1,382 kit devices in place of 1,606.
+
+The waveform of the new deck at ff_hot was read once over its first 90 ns (a copy of the ``signoff
+sim`` deck that also writes out the wordlines, the write bitlines of column 0 and word 1 of both
+columns). WWL0 from 10.87 to 13.96 ns writes word 0, and in column 1 N1, STB, ST and N2 cross half
+of VDD at 10.98, 11.17, 11.42 and 11.57 ns. WWL1 is high from 30.89, 50.88 and 70.87 ns for about
+3.1 ns, WBL rises and WBLB falls with each write and both return to their parked levels about 4.3 ns
+later. ST of word 1 in column 0 rises at 31.43 ns and stays at 1.97 to 1.99 V, and word 1 of column 1
+stays at 0. N2 of the cell holding 0 is at 2.082 V at 15 ns, is kicked to 2.101 V by the first write
+of word 1 and relaxes to 2.007 V at 89 ns.
+
+Rejected cuts
+^^^^^^^^^^^^^
+
+* patterns with ngspice's default gmin in place of ``gmin=1e-15``: 8,670 time points and 46,072
+  Newton iterations in 917 s at tt against 8,732 and 46,237 in 910 s (plain ngspice on a copy of the
+  ``signoff sim patterns --corner tt`` deck, which is that of revision 8f8b9e9), every read right and every Q level
+  within 1.2 mV. Nothing was gained, and the larger gmin would pull the floating N1 and N2 of every
+  cell holding 0 towards the middle of the supply.
+* patterns with the edges of its data, address and enable sources at 0.3 ns in place of 0.1 ns (the
+  clock unchanged): 8,703 time points and 46,298 iterations in 947 s at tt, every read right and every
+  Q level within 1.3 mV. The steps are set by the edges inside the macro, not by the sources.
+
+The control bench was left as it is. Its other delays need the 20 ps step (Run time above), so its
+time is set by that step over 128 ns, and cutting the stopped clock from 30 ns to the 20 ns that
+clock_stop needs would save about 7 % of a run and move every later measure.
+
+Jobs and the bitcell configuration
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+One ``signoff sim signoff/rcs_sram16x16.toml patterns --corner tt`` run under ``/usr/bin/time -v``
+held 3,939,028 kB at most (3.76 GiB) on the deck of revision 8f8b9e9. ``make check`` gives the macro's
+configuration as many jobs as the memory holds at 4,000 MiB a run after keeping 2,000 MiB (five on this
+machine's 24,101 MiB, and never more than the cores), and runs the bitcell configuration at the same
+time with the cores that are left (three here, one on a machine whose cores the macro already takes).
+Its output goes to ``build/check/rcs_bitcell.log`` and is printed when the macro's run has ended, and a
+failure of either configuration fails ``make check``.
+
+``make check`` used to carry on into ``signoff run`` when a generated file differed from the committed
+one, a test failed or the layout did not build, and then exited with the status of its last command,
+which could be 0. It now stops with status 1 at the first of those steps that fails (checked on a
+scratch clone with a stand-in for ``signoff`` that records its calls).
+
+Ledger
+^^^^^^
+
+The clean-clone ``make check`` of revision 8f8b9e9 took 12,735 s of ngspice time and 3,046 s of wall
+time on eight cores. The after column scales each changed bench by the ratio of its after and before
+runs on this machine (above), so it is given at the speed of that run. It is an estimate, not a run of
+``make check``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs before, after
+     - 8f8b9e9 (s)
+     - After, estimated (s)
+     - Scaled by
+   * - patterns
+     - 5, 5
+     - 4,859
+     - 4,859
+     - unchanged
+   * - write_2ns
+     - 150, 150
+     - 1,872
+     - 514
+     - 386 s over 1,407 s
+   * - read_disturb
+     - 150, 150
+     - 1,855
+     - 339
+     - 361 s over 1,973 s
+   * - traffic
+     - 2, 2
+     - 1,467
+     - 1,194
+     - 553 s over 680 s
+   * - function
+     - 1, 1
+     - 716
+     - 716
+     - unchanged
+   * - read_access
+     - 10, 5
+     - 685
+     - 343
+     - the fault's five runs move to the decoder
+   * - decoder
+     - 0, 10
+     - 0
+     - 151
+     - 11.3 s a run here, times 1,872 over 1,407 as for write_2ns
+   * - the other benches
+     - 
+     - 1,281
+     - 1,281
+     - unchanged
+   * - all
+     - 
+     - 12,735
+     - 9,397
+     - 
+
+The other benches are control, supply, edges, strike, hold, leakage, model and cell_strike, which
+were not changed here. The estimate does not include the retention bench and the strikes from the
+settled levels, which are yet to come.
+
+On two cores the macro's configuration gets two jobs and the bitcell configuration one. The
+8f8b9e9 run spent 3,046 s of wall time against 12,735 s over five jobs (2,547 s), so about 500 s went
+to building, the flow, DRC, LVS, extraction, the faults that run one at a time and the end of the run,
+where fewer than five jobs were left. Two cores then take about 9,397 / 2 + 500 = 5,200 s, 87 minutes
+of CI's 120. At the speed of the clean-clone run of revision cfd6df3, whose benches are the same
+(20,522 s in place of 12,735 s, 1.61 times slower), the same work takes 9,397 x 1.61 / 2 + 500 x 1.61 =
+8,370 s, 140 minutes, which does not fit. On eight cores the estimate is 9,397 / 5 + 500 =
+2,380 s, less the 280 s that the planted fault no longer spends in five read_access runs one at a time.
+
 Device bypass and the read_disturb end time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
