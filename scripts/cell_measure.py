@@ -6,6 +6,7 @@ from pathlib import Path
 
 NODES = ("st", "n1", "stb", "n2")
 TRUE_NODES = ("st", "n1")
+SET_LEVEL = 0.01
 
 
 def level(stored, node):
@@ -45,6 +46,24 @@ def read_printed(path):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def read_settled(path, vdd):
+    """Levels of N1 and N2 that a deck's own level search wrote, after checking that its swept cell held ST
+    and STB at their rails at the start of both sweeps and that both levels lie within the supply."""
+    values = read_printed(path)
+    names = ["n1_level", "n2_level"] + [f"{node}_sweep_{driven}" for node in ("n1", "n2") for driven in ("st", "stb")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path.name} lacks {', '.join(missing)}")
+    for node in ("n1", "n2"):
+        if off_level(values[f"{node}_sweep_st"], 0, "st", vdd) > 0.1 * vdd or \
+                off_level(values[f"{node}_sweep_stb"], 0, "stb", vdd) > 0.1 * vdd:
+            raise ValueError(f"the level search lost the stored state of its cell while sweeping {node.upper()}")
+    levels = {"n1": values["n1_level"], "n2": values["n2_level"]}
+    if not all(0 <= value <= vdd for value in levels.values()):
+        raise ValueError(f"settled levels outside the supply: N1 {levels['n1']:.3f} V, N2 {levels['n2']:.3f} V")
+    return levels
 
 
 def settle_level(sweep, rail_high):

@@ -4,22 +4,31 @@ import os
 import sys
 from pathlib import Path
 
-from cell_measure import NODES, level, off_level, value_at
+from cell_measure import NODES, SET_LEVEL, level, read_settled, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CELLS = (("zero", 0), ("one", 1))
+# the settled cell holds 0 from the floating levels that a long idle leaves, which the deck finds itself
+CELLS = (("zero", 0), ("one", 1), ("settled", 0))
+SETTLED = "settled"
+FLOATING = ("n1", "n2")
 CHARGES = (50, 100)
+# second strikes only at 50 fC, because the 100 fC stretch row is about a single strike
+SECOND_CHARGES = (50,)
 FIRST = 30e-9
 SECOND = FIRST + 100e-6
 FIRST_STOP = 1.0
 SECOND_STOP = SECOND + 100e-6
-MIN_MOVE = 0.3
+SECOND_STEP = 10e-6
+BEFORE = 1e-9
+LANDED = 0.01
 OFFSETS_PS = (0, 2, 4, 7, 10, 15, 20, 30, 40, 55, 70, 90, 115, 145, 185, 235, 300, 380, 480, 600, 760, 1000)
+STRIKE_END = 1.01e-9
+COLUMNS = 2 + 4 * len(CELLS) + 1
 
 
 def cases():
-    """(index, cell, stored, node), numbered from 1: the cell holding zero first."""
+    """(index, cell, stored, node), numbered from 1: the cell holding zero first, the settled cell last."""
     table = []
     for cell, stored in CELLS:
         for node in NODES:
@@ -33,7 +42,7 @@ def strike_shape():
     shape = [math.exp(-t / 50.0) - math.exp(-t / 5.0) for t in OFFSETS_PS]
     area = sum((OFFSETS_PS[i + 1] - OFFSETS_PS[i]) * (shape[i] + shape[i + 1]) / 2 for i in range(len(shape) - 1))
     scale = 1e-15 / (area * 1e-12)
-    return [(t * 1e-12, value * scale) for t, value in zip(OFFSETS_PS, shape)] + [(1.01e-9, 0.0)]
+    return [(t * 1e-12, value * scale) for t, value in zip(OFFSETS_PS, shape)] + [(STRIKE_END, 0.0)]
 
 
 def charge_of(points):
@@ -41,105 +50,253 @@ def charge_of(points):
                for i in range(len(points) - 1))
 
 
-def strike_source(index, cell, stored, node):
+def strike_sources(index, cell, stored, node):
+    """The first and the second strike on a node, each 1 fC until its multiplier is altered to the charge."""
     # a node at 1 loses charge through its n diffusion, a node at 0 gains it through its p diffusion
     probe = f"x{cell}.{node}"
     ends = f"{probe} 0" if level(stored, node) else f"0 {probe}"
-    points = ["0 0"]
-    for start, select in ((FIRST, "first"), (SECOND, "second")):
-        for offset, value in strike_shape():
-            points.append(f"{start + offset:.12g} {{({select}=={index})*q*{value:.6e}}}")
-    return f"Istrike{index} {ends} PWL({' '.join(points)})"
+    sources = []
+    for start, name in ((FIRST, "Istrike"), (SECOND, "Isecond")):
+        points = " ".join(f"{start + offset:.12g} {value:.6e}" for offset, value in strike_shape())
+        sources.append(f"{name}{index} {ends} PWL({points}) m=0")
+    return sources
+
+
+def probes():
+    return " ".join(f"v(x{cell}.{node})" for cell, _ in CELLS for node in NODES) + " v(vdd)"
+
+
+def level_search():
+    """Control lines that find where the floating nodes of a cell holding 0 settle, by the hold bench's method."""
+    return LEVEL_SEARCH.strip("\n").split("\n")
+
+
+LEVEL = ["* level search: a cell holding 0 on its own supply and on the parked levels from kit buffers, its",
+         "* floating nodes forced",
+         "Vlevel_vdd level_vdd 0 {vdd}",
+         "Xsearch_low 0 0 0 level_vdd level_vdd search_low sky130_fd_sc_hd__buf_2",
+         "Xsearch_high search_low 0 0 level_vdd level_vdd search_high sky130_fd_sc_hd__inv_2",
+         "Xlevel search_low search_high search_low search_high search_low search_high level_vdd 0 rcs_bitcell",
+         "Vlevel_n1 xlevel.n1 0 0", "Vlevel_n2 level_vdd xlevel.n2 0",
+         ".nodeset v(xlevel.st)=0 v(xlevel.stb)={vdd}"]
+
+# Typed out into the strike decks and typed by hand into the leakage and retention decks.
+LEVEL_SEARCH = """
+* settled levels of the cell holding 0
+* Each floating node is forced with the other at its rail and stepped away from its rail by 0.1 V until
+* the current that the cell drives into it turns back. That step is halved four times, and the level is
+* interpolated between its ends, as the hold bench does between the points of its 0.01 V sweep.
+* Every point is a whole operating point in the kit's HSPICE mode. At -40 C the bench itself reaches one
+* only through ngspice's transient op, whose currents are off by nanoamperes, so VDD is off during the
+* search and only the level cell on its own supply is solved.
+alter @vdd[dc] = 0
+foreach node n1 n2
+  alter @vlevel_$node[dc] = 0
+  op
+  let current = i(vlevel_$node)
+  let supply = v(level_vdd)
+  let st_at = v(xlevel.st)
+  let stb_at = v(xlevel.stb)
+  set current = "$&current"
+  set supply = "$&supply"
+  set {$node}_st = "$&st_at"
+  set {$node}_stb = "$&stb_at"
+  destroy all
+  set low = 0
+  set low_current = $current
+  set high = -1
+  set found = -1
+  if $current le 0
+    set found = 0
+  else
+    repeat 16
+      let distance = $low + 0.1
+      set distance = "$&distance"
+      alter @vlevel_$node[dc] = $distance
+      op
+      let current = i(vlevel_$node)
+      set current = "$&current"
+      destroy all
+      if $current le 0
+        set high = $distance
+        set high_current = $current
+        break
+      end
+      set low = $distance
+      set low_current = $current
+    end
+    if $high ge 0
+      repeat 4
+        let distance = ($low + $high) / 2
+        set distance = "$&distance"
+        alter @vlevel_$node[dc] = $distance
+        op
+        let current = i(vlevel_$node)
+        set current = "$&current"
+        destroy all
+        if $current le 0
+          set high = $distance
+          set high_current = $current
+        else
+          set low = $distance
+          set low_current = $current
+        end
+      end
+      let found = $low + ($high - $low) * $low_current / ($low_current - $high_current)
+      set found = "$&found"
+    end
+  end
+  alter @vlevel_$node[dc] = 0
+  set {$node}_found = $found
+end
+let n1_level = $n1_found
+let n2_level = $supply - $n2_found
+if $n2_found lt 0
+  let n2_level = -1
+end
+set n1_settled = "$&n1_level"
+set n2_settled = "$&n2_level"
+echo "n1_level = $n1_settled" > settled_levels
+echo "n2_level = $n2_settled" >> settled_levels
+echo "n1_sweep_st = $n1_st" >> settled_levels
+echo "n1_sweep_stb = $n1_stb" >> settled_levels
+echo "n2_sweep_st = $n2_st" >> settled_levels
+echo "n2_sweep_stb = $n2_stb" >> settled_levels
+echo "settled_n1_v = $n1_settled"
+echo "settled_n2_v = $n2_settled"
+alterparam n1_level = $n1_settled
+alterparam n2_level = $n2_settled
+reset
+"""
+
+# After the level search the stored states are held by .ic and checked before every strike.
+STRIKE_OPTIONS = ["* the level cell off for the strikes", "alter @vlevel_vdd[dc] = 0"]
+
+
+def rest_expression(cell, stored, node):
+    if cell == SETTLED and node in FLOATING:
+        return f"${node}_settled"
+    return "top" if level(stored, node) else "0"
+
+
+def second_strikes(charge, index, cell, stored, node):
+    """Control lines that strike every other node of the cell again 100 us after the first strike, only from a
+    state with a node left wrong and the bit not yet flipped, as the measurement judges it."""
+    lines = ["let top = v(vdd)[0]", "let wrong = 0"]
+    for name in NODES:
+        rest = rest_expression(cell, stored, name)
+        lines.append(f"meas tran left_{name} find v(x{cell}.{name}) at={SECOND:.12g}")
+        if level(stored, name):
+            lines.append(f"let wrong = wrong + (({rest} - left_{name}) gt 0.1 * top)")
+        else:
+            lines.append(f"let wrong = wrong + ((left_{name} - {rest}) gt 0.1 * top)")
+    lines += [f"let flipped = left_st {'lt' if stored else 'gt'} 0.5 * top", "if (wrong gt 0) * (flipped eq 0)"]
+    for other_index, other_cell, _, other in cases():
+        if other_cell != cell or other == node:
+            continue
+        lines += [f"alter @isecond{other_index}[m] = {charge}", f"tran 10p {SECOND_STOP:.12g} 0 {SECOND_STEP:.12g}",
+                  f"let strike_current = @istrike{index}[current] + @isecond{other_index}[current]",
+                  f"wrdata second_{charge}_{index}_{other_index} {probes()} strike_current",
+                  f"alter @isecond{other_index}[m] = 0"]
+    return lines + ["end"]
 
 
 def control():
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=7"]
-    probes = " ".join(f"v(x{cell}.{node})" for cell, _ in CELLS for node in NODES) + " v(vdd)"
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=12"]
+    lines += level_search() + STRIKE_OPTIONS
     for charge in CHARGES:
         for index, cell, stored, node in cases():
-            lines += [f"alterparam q={charge}", f"alterparam first={index}", "alterparam second=0", "reset",
-                      f"tran 10p {FIRST_STOP} 0 {FIRST_STOP / 100}", f"wrdata first_{charge}_{index} {probes}",
-                      "let top = v(vdd)[0]", "let wrong = 0"]
-            # second strikes only from a state with a node left wrong, as the measurement judges it
-            for name in NODES:
-                lines.append(f"meas tran left_{name} find v(x{cell}.{name}) at={SECOND:.12g}")
-                if level(stored, name):
-                    lines.append(f"let wrong = wrong + ((top - left_{name}) gt 0.1 * top)")
-                else:
-                    lines.append(f"let wrong = wrong + (left_{name} gt 0.1 * top)")
-            lines.append("if wrong gt 0")
-            for other_index, other_cell, _, other in cases():
-                if other_cell != cell or other == node:
-                    continue
-                lines += [f"alterparam second={other_index}", "reset",
-                          f"tran 10p {SECOND_STOP:.12g} 0 {SECOND_STOP / 100:.12g}",
-                          f"wrdata second_{charge}_{index}_{other_index} {probes}"]
-            lines += ["end", "destroy all"]
+            lines += [f"alter @istrike{index}[m] = {charge}", f"tran 10p {FIRST_STOP} 0 {FIRST_STOP / 100}",
+                      f"let strike_current = @istrike{index}[current]",
+                      f"wrdata first_{charge}_{index} {probes()} strike_current"]
+            if charge in SECOND_CHARGES:
+                lines += second_strikes(charge, index, cell, stored, node)
+            lines += [f"alter @istrike{index}[m] = 0", "destroy all"]
     lines += ["rusage all", ".endc", ".end"]
     return lines
 
 
 def macro_bench():
-    lines = ["strike bench: first and second 5 ps / 50 ps strikes on a cell holding 0 and a cell holding 1, "
-             "written through the macro's own drivers, generated by scripts/strike.py",
-             ".param q=0 first=0 second=0", "", "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}",
-             "Vlow low_in 0 0", "Xlow low_in 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2",
-             "Xhigh low 0 0 vdrv vdrv high sky130_fd_sc_hd__inv_2", "",
-             "* one write of word 0, then the decoders and drivers park",
-             "Ven en_in 0 PWL(0 0 4n 0 4.1n {vdd} 8.1n {vdd} 8.2n 0)",
-             "Xen en_in 0 0 vdrv vdrv en_w sky130_fd_sc_hd__buf_2",
-             "Vwen wen_in 0 PWL(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0)",
-             "Xwen wen_in 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2",
-             "Xeqe_delay wen 0 0 vdrv vdrv eqe_slow sky130_fd_sc_hd__clkdlybuf4s50_1",
-             "Xeqe eqe_slow 0 0 vdrv vdrv eqe sky130_fd_sc_hd__buf_4",
-             "Xwdec low low low low en_w " + " ".join(f"wwl{w}" for w in range(16)) + " "
-             + " ".join(f"wwlb{w}" for w in range(16)) + " vdd 0 row_decoder",
-             "Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4",
-             "Xwd0 low wen eqe wbl0 wblb0 vdd 0 write_driver", "Xwd1 high wen eqe wbl1 wblb1 vdd 0 write_driver",
-             "Xpc0 low rbl0 vdd 0 rbl_precharge", "Xpc1 low rbl1 vdd 0 rbl_precharge",
-             "* the 15 other cells of each column: wire of the extracted cell, 3.5 fF on each write line and "
-             "2.6 fF on rbl",
-             "Cwbl0 wbl0 0 53f", "Cwblb0 wblb0 0 53f", "Cwbl1 wbl1 0 53f", "Cwblb1 wblb1 0 53f",
-             "Crbl0 rbl0 0 38f", "Crbl1 rbl1 0 38f", "",
-             "Xzero wwl0 wwlb0 wbl0 wblb0 rwl0 rbl0 vdd 0 rcs_bitcell",
-             "Xone wwl0 wwlb0 wbl1 wblb1 rwl0 rbl1 vdd 0 rcs_bitcell", ""]
-    return lines
+    title = ("strike bench: first and second 5 ps / 50 ps strikes on a cell holding 0 and a cell holding 1, written "
+             "through the macro's own drivers, and on a cell holding 0 from its settled levels, generated by "
+             "scripts/strike.py")
+    body = ["Vlow low_in 0 0", "Xlow low_in 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2",
+            "Xhigh low 0 0 vdrv vdrv high sky130_fd_sc_hd__inv_2", "",
+            "* one write of word 0, then the decoders and drivers park",
+            "Ven en_in 0 PWL(0 0 4n 0 4.1n {vdd} 8.1n {vdd} 8.2n 0)",
+            "Xen en_in 0 0 vdrv vdrv en_w sky130_fd_sc_hd__buf_2",
+            "Vwen wen_in 0 PWL(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0)",
+            "Xwen wen_in 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2",
+            "Xeqe_delay wen 0 0 vdrv vdrv eqe_slow sky130_fd_sc_hd__clkdlybuf4s50_1",
+            "Xeqe eqe_slow 0 0 vdrv vdrv eqe sky130_fd_sc_hd__buf_4",
+            "Xwdec low low low low en_w " + " ".join(f"wwl{w}" for w in range(16)) + " "
+            + " ".join(f"wwlb{w}" for w in range(16)) + " vdd 0 row_decoder",
+            "Xrwl low 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_4",
+            "Xwd0 low wen eqe wbl0 wblb0 vdd 0 write_driver", "Xwd1 high wen eqe wbl1 wblb1 vdd 0 write_driver",
+            "Xpc0 low rbl0 vdd 0 rbl_precharge", "Xpc1 low rbl1 vdd 0 rbl_precharge",
+            "* the 15 other cells of each column: wire of the extracted cell, 3.5 fF on each write line and "
+            "2.6 fF on rbl",
+            "Cwbl0 wbl0 0 53f", "Cwblb0 wblb0 0 53f", "Cwbl1 wbl1 0 53f", "Cwblb1 wblb1 0 53f",
+            "Crbl0 rbl0 0 38f", "Crbl1 rbl1 0 38f", "",
+            "Xzero wwl0 wwlb0 wbl0 wblb0 rwl0 rbl0 vdd 0 rcs_bitcell",
+            "Xone wwl0 wwlb0 wbl1 wblb1 rwl0 rbl1 vdd 0 rcs_bitcell",
+            "* word 1 of column 0, never written, its read port off",
+            "Xsettled wwl1 wwlb1 wbl0 wblb0 rwl0 rbl0 vdd 0 rcs_bitcell"]
+    return title, body
 
 
 def cell_bench():
-    lines = ["cell_strike bench: first and second 5 ps / 50 ps strikes on the cell alone, holding 0 and 1, "
-             "lines driven through kit buffers, generated by scripts/strike.py",
-             ".param q=0 first=0 second=0", "", "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "",
-             "* one write, then every line parks at its idle level",
-             "Vwl wl_in 0 PWL(0 0 4n 0 4.1n {vdd} 8.1n {vdd} 8.2n 0)",
-             "Xwl wl_in 0 0 vdrv vdrv wwl sky130_fd_sc_hd__buf_4",
-             "Xwlb wl_in 0 0 vdrv vdrv wwlb sky130_fd_sc_hd__inv_4",
-             "Vone one_in 0 PWL(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0)",
-             "Xwbl0 0 0 0 vdrv vdrv wbl0 sky130_fd_sc_hd__buf_4",
-             "Xwblb0 0 0 0 vdrv vdrv wblb0 sky130_fd_sc_hd__inv_4",
-             "Xwbl1 one_in 0 0 vdrv vdrv wbl1 sky130_fd_sc_hd__buf_4",
-             "Xwblb1 one_in 0 0 vdrv vdrv wblb1 sky130_fd_sc_hd__inv_4",
-             "Xrwl 0 0 0 vdrv vdrv rwl sky130_fd_sc_hd__buf_2",
-             "Xrbl0 0 0 0 vdrv vdrv rbl0 sky130_fd_sc_hd__inv_2",
-             "Xrbl1 0 0 0 vdrv vdrv rbl1 sky130_fd_sc_hd__inv_2", "",
-             "Xzero wwl wwlb wbl0 wblb0 rwl rbl0 vdd 0 rcs_bitcell",
-             "Xone wwl wwlb wbl1 wblb1 rwl rbl1 vdd 0 rcs_bitcell", ""]
-    return lines
+    title = ("cell_strike bench: first and second 5 ps / 50 ps strikes on the cell alone, holding 0 and 1, and holding "
+             "0 from its settled levels, lines driven through kit buffers, generated by scripts/strike.py")
+    body = ["* one write, then every line parks at its idle level",
+            "Vwl wl_in 0 PWL(0 0 4n 0 4.1n {vdd} 8.1n {vdd} 8.2n 0)",
+            "Xwl wl_in 0 0 vdrv vdrv wwl sky130_fd_sc_hd__buf_4",
+            "Xwlb wl_in 0 0 vdrv vdrv wwlb sky130_fd_sc_hd__inv_4",
+            "Vone one_in 0 PWL(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0)",
+            "Xwbl0 0 0 0 vdrv vdrv wbl0 sky130_fd_sc_hd__buf_4",
+            "Xwblb0 0 0 0 vdrv vdrv wblb0 sky130_fd_sc_hd__inv_4",
+            "Xwbl1 one_in 0 0 vdrv vdrv wbl1 sky130_fd_sc_hd__buf_4",
+            "Xwblb1 one_in 0 0 vdrv vdrv wblb1 sky130_fd_sc_hd__inv_4",
+            "Xwl_idle 0 0 0 vdrv vdrv wwl_idle sky130_fd_sc_hd__buf_4",
+            "Xwlb_idle 0 0 0 vdrv vdrv wwlb_idle sky130_fd_sc_hd__inv_4",
+            "Xrwl 0 0 0 vdrv vdrv rwl sky130_fd_sc_hd__buf_2",
+            "Xrbl0 0 0 0 vdrv vdrv rbl0 sky130_fd_sc_hd__inv_2",
+            "Xrbl1 0 0 0 vdrv vdrv rbl1 sky130_fd_sc_hd__inv_2", "",
+            "Xzero wwl wwlb wbl0 wblb0 rwl rbl0 vdd 0 rcs_bitcell",
+            "Xone wwl wwlb wbl1 wblb1 rwl rbl1 vdd 0 rcs_bitcell",
+            "Xsettled wwl_idle wwlb_idle wbl0 wblb0 rwl rbl0 vdd 0 rcs_bitcell"]
+    return title, body
 
 
-def deck(lines):
-    body = list(lines)
-    body += ["* strikes: the node that the case selects takes q fC at the first or the second strike time"]
-    body += [strike_source(*case) for case in cases()]
-    body += ["", "* restores no node by itself, so a recovery time is the devices' own",
-             ".option gmin=1e-21",
-             ".save " + " ".join(f"v(x{cell}.{node})" for cell, _ in CELLS for node in NODES) + " v(vdd)", ""]
-    body += control()
-    return "\n".join(body) + "\n"
+def deck(bench):
+    title, body = bench
+    lines = [title, ".param n1_level=0 n2_level={vdd}", "", "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
+    lines += body + [""] + LEVEL + [""]
+    held = [("zero", "0 0 {vdd} {vdd}"), ("one", "{vdd} {vdd} 0 0"), ("settled", "0 {n1_level} {vdd} {n2_level}")]
+    lines += ["* stored states held through the operating point, the settled cell at the levels found"]
+    for cell, values in held:
+        text = " ".join(f"v(x{cell}.{node})={value}" for node, value in zip(NODES, values.split()))
+        lines += [f".ic {text}", f".nodeset {text}"]
+    lines += ["", "* strikes of 1 fC each, switched on and scaled to the charge by their multipliers"]
+    for case in cases():
+        lines += strike_sources(*case)
+    lines += ["* A source sets its next PWL corner as a breakpoint only once it stands on the last one, and a time",
+              "* point within 1e-10 of the maximum step of a corner counts as on it. One missed corner then drops",
+              "* the rest of the strike, so every corner is also the first point of a zero source of its own."]
+    for start, select in ((FIRST, "first"), (SECOND, "second")):
+        for number, (offset, _) in enumerate(strike_shape()):
+            lines.append(f"Ipace_{select}{number} pace 0 PWL({start + offset:.12g} 0 {2 * FIRST_STOP:g} 0)")
+    lines += ["Rpace pace 0 1", "", "* restores no node by itself, so a recovery time is the devices' own",
+              ".option gmin=1e-21",
+              ".save " + probes() + " " + " ".join(f"@{name}{index}[current]" for index, *_ in cases()
+                                                   for name in ("istrike", "isecond")),
+              ".save i(vlevel_n1) i(vlevel_n2) v(xlevel.st) v(xlevel.stb) v(level_vdd)", ""]
+    lines += control()
+    return "\n".join(lines) + "\n"
 
 
 def read_waves(path):
-    """Rows of (time, eight storage nodes, vdd) as written by wrdata with a single scale."""
+    """Rows of (time, twelve storage nodes, vdd, strike current) as written by wrdata with a single scale."""
     if not path.exists():
         raise ValueError(f"{path.name}: missing")
     rows = []
@@ -153,8 +310,8 @@ def read_waves(path):
             if rows:
                 raise ValueError(f"{path.name}: unreadable line {line!r}")
             continue
-        if len(values) != 10:
-            raise ValueError(f"{path.name}: {len(values)} columns, expected 10")
+        if len(values) != COLUMNS:
+            raise ValueError(f"{path.name}: {len(values)} columns, expected {COLUMNS}")
         rows.append(values)
     if len(rows) < 2:
         raise ValueError(f"{path.name}: no waveform")
@@ -165,9 +322,26 @@ def column_of(cell, node):
     return 1 + [name for name, _ in CELLS].index(cell) * 4 + NODES.index(node)
 
 
-def wrong_nodes(rows, cell, stored, time, vdd):
-    return [node for node in NODES if off_level(value_at(rows, column_of(cell, node), time), stored, node, vdd)
-            > 0.1 * vdd]
+VDD_COLUMN = COLUMNS - 2
+CURRENT_COLUMN = COLUMNS - 1
+
+
+def rest_level(cell, stored, node, vdd, settled):
+    """Where a node rests: its rail, or for a floating node of the settled cell the level found for it."""
+    if cell == SETTLED and node in FLOATING:
+        return settled[node]
+    return level(stored, node) * vdd
+
+
+def distance(value, cell, stored, node, vdd, settled):
+    """Distance of a node from where it rests, towards the other rail."""
+    rest = rest_level(cell, stored, node, vdd, settled)
+    return rest - value if level(stored, node) else value - rest
+
+
+def wrong_nodes(rows, cell, stored, time, vdd, settled):
+    return [node for node in NODES
+            if distance(value_at(rows, column_of(cell, node), time), cell, stored, node, vdd, settled) > 0.1 * vdd]
 
 
 def flipped(rows, cell, stored, times, vdd):
@@ -176,21 +350,64 @@ def flipped(rows, cell, stored, times, vdd):
     return any((value_at(rows, column, time) > vdd / 2) != bool(stored) for time in times)
 
 
-def peak_move(rows, cell, stored, node, start, vdd):
+def check_rest(rows, time, vdd, settled, skip=None):
+    """Every stored node of every cell at rest before a strike, the cell named in skip excepted: a driven node no
+    more than a tenth of VDD off its rail towards the other rail, the settled N1 and N2 within SET_LEVEL of the
+    levels set. Returns the largest distance of a driven node from its rail (mV) with its name, and the settled
+    levels found there."""
+    worst, where = 0.0, "none"
+    for cell, stored in CELLS:
+        if cell == skip:
+            continue
+        for node in NODES:
+            value = value_at(rows, column_of(cell, node), time)
+            if cell == SETTLED and node in FLOATING:
+                if abs(value - settled[node]) > SET_LEVEL:
+                    raise ValueError(f"{node.upper()} of the settled cell at {value:.3f} V before the strike, "
+                                     f"not at its level {settled[node]:.3f} V")
+                continue
+            if distance(value, cell, stored, node, vdd, settled) > 0.1 * vdd:
+                raise ValueError(f"{node.upper()} of the cell {cell} lost its state before the strike "
+                                 f"({value:.3f} V)")
+            off = abs(value - level(stored, node) * vdd)
+            if off >= worst:
+                worst, where = off, f"{node.upper()} of the cell {cell}"
+    floating = [value_at(rows, column_of(SETTLED, node), time) for node in FLOATING]
+    return worst * 1000, where, floating
+
+
+def delivered(rows, start):
+    """Charge (fC) of the strike current over the strike that starts at start, by the trapezoids of the time
+    points that the run took."""
+    window = [(row[0], row[CURRENT_COLUMN]) for row in rows if start - 1e-12 <= row[0] <= start + STRIKE_END + 1e-12]
+    if len(window) < 2:
+        return 0.0
+    return charge_of(window) * 1e15
+
+
+def landed(rows, start, charge, label):
+    got = delivered(rows, start)
+    if abs(got - charge) > LANDED * charge:
+        raise ValueError(f"{label}: the strike delivered {got:.2f} fC of {charge} fC")
+    return got
+
+
+def peak_move(rows, cell, node, start):
+    """Largest move of the struck node from where it stood when the strike started, within 2 ns."""
     column = column_of(cell, node)
-    rest = level(stored, node) * vdd
+    rest = value_at(rows, column, start)
     window = [row[column] for row in rows if start <= row[0] <= start + 2e-9]
     if not window:
         raise ValueError("no time point inside the strike")
     return max(abs(value - rest) for value in window)
 
 
-def recovery(rows, cell, stored, node, start, vdd):
-    """Time from the strike until the node is back within 10 % of VDD of its level for good, or None."""
+def recovery(rows, cell, stored, node, start, vdd, settled):
+    """Time from the strike until the node is back within 10 % of VDD of its rest level for good, or None."""
     column = column_of(cell, node)
     last_wrong = None
     for row in rows:
-        if row[0] >= start and off_level(row[column], stored, node, vdd) > 0.1 * vdd:
+        if row[0] >= start and distance(row[column], cell, stored, node, vdd, settled) > 0.1 * vdd:
             last_wrong = row[0]
     if last_wrong is None:
         return 0.0
@@ -199,52 +416,79 @@ def recovery(rows, cell, stored, node, start, vdd):
     return last_wrong - start
 
 
+def describe(cell, stored):
+    return "holding 0 from the settled levels" if cell == SETTLED else f"holding {stored}"
+
+
+def second_strike(folder, charge, index, first_rows, other_index, other, cell, stored, vdd, settled):
+    """Judges one second strike: the other cells at rest and the struck cell as the first run left it, the charge
+    delivered. Returns the flip, the peak move and a line."""
+    label = f"case {index} then {other.upper()} at {charge} fC"
+    rows = read_waves(folder / f"second_{charge}_{index}_{other_index}")
+    before = SECOND - BEFORE
+    try:
+        check_rest(rows, before, vdd, settled, skip=cell)
+    except ValueError as error:
+        raise ValueError(f"{label}: {error}")
+    for name in NODES:
+        column = column_of(cell, name)
+        if abs(value_at(rows, column, before) - value_at(first_rows, column, before)) > SET_LEVEL:
+            raise ValueError(f"{label}: {name.upper()} before the second strike differs from the first run")
+    got = landed(rows, SECOND, charge, label)
+    moved = peak_move(rows, cell, other, SECOND)
+    flip = flipped(rows, cell, stored, [SECOND + 20e-9, rows[-1][0]], vdd)
+    return flip, moved, f"{label}: {got:.2f} fC delivered, peak move {moved:.2f} V, flip {int(flip)}"
+
+
 def measure(folder):
     folder = Path(folder)
-    lines, figures = [], {}
+    vdd = read_waves(folder / f"first_{CHARGES[0]}_1")[0][VDD_COLUMN]
+    settled = read_settled(folder / "settled_levels", vdd)
+    lines = [f"settled levels holding 0: N1 {settled['n1']:.3f} V, N2 {settled['n2']:.3f} V"]
+    figures = {}
     for charge in CHARGES:
         single = second = stuck = 0
+        moves = []
         for index, cell, stored, node in cases():
+            label = f"case {index} at {charge} fC"
             rows = read_waves(folder / f"first_{charge}_{index}")
-            vdd = rows[0][9]
-            before = wrong_nodes(rows, cell, stored, FIRST - 1e-9, vdd)
-            other_cell = [name for name, _ in CELLS if name != cell][0]
-            before += wrong_nodes(rows, other_cell, 1 - stored, FIRST - 1e-9, vdd)
-            if before:
-                raise ValueError(f"case {index} at {charge} fC: stored state lost before the strike ({before})")
-            moved = peak_move(rows, cell, stored, node, FIRST, vdd)
-            lines.append(f"case {index} at {charge} fC: holding {stored}, {node.upper()} struck "
-                         f"{'down' if level(stored, node) else 'up'}, peak move {moved:.2f} V")
-            if moved < MIN_MOVE:
-                raise ValueError(f"case {index} at {charge} fC: strike did not land ({moved:.3f} V)")
+            vdd = rows[0][VDD_COLUMN]
+            try:
+                worst, where, floating = check_rest(rows, FIRST - BEFORE, vdd, settled)
+            except ValueError as error:
+                raise ValueError(f"{label}: {error}")
+            lines.append(f"{label}: before the strike every node at a rail is within {worst:.1f} mV of it "
+                         f"(farthest {where}), the settled N1 is at {floating[0]:.3f} V and N2 at {floating[1]:.3f} V")
+            got = landed(rows, FIRST, charge, label)
+            moves.append(peak_move(rows, cell, node, FIRST))
+            lines.append(f"{label}: {describe(cell, stored)}, {node.upper()} struck "
+                         f"{'down' if level(stored, node) else 'up'}, {got:.2f} fC delivered, "
+                         f"peak move {moves[-1]:.2f} V")
             flip = flipped(rows, cell, stored, [FIRST + 20e-9, rows[-1][0]], vdd)
-            wrong = wrong_nodes(rows, cell, stored, SECOND, vdd)
+            wrong = wrong_nodes(rows, cell, stored, SECOND, vdd, settled)
             single += flip
             stuck += len(wrong)
-            lines.append(f"case {index} at {charge} fC: flip {int(flip)}, wrong 100 us after the strike: "
+            lines.append(f"{label}: flip {int(flip)}, wrong 100 us after the strike: "
                          f"{' '.join(name.upper() for name in wrong) or 'none'}")
             for name in wrong:
-                time = recovery(rows, cell, stored, name, FIRST, vdd)
+                time = recovery(rows, cell, stored, name, FIRST, vdd, settled)
                 text = "not within 1 s" if time is None else f"{time:.3g} s"
-                lines.append(f"case {index} at {charge} fC: {name.upper()} back within 10 % of VDD after {text}")
-            for other_index, other_cell_name, _, other in cases():
-                if other_cell_name != cell or other == node:
-                    continue
-                if not wrong:
-                    continue
-                rows2 = read_waves(folder / f"second_{charge}_{index}_{other_index}")
-                moved2 = peak_move(rows2, cell, stored, other, SECOND, vdd)
-                if moved2 < MIN_MOVE:
-                    raise ValueError(f"case {index} then {other_index} at {charge} fC: second strike did not "
-                                     f"land ({moved2:.3f} V)")
-                flip2 = flipped(rows2, cell, stored, [SECOND + 20e-9, rows2[-1][0]], vdd)
-                second += flip2
-                lines.append(f"case {index} then {other.upper()} at {charge} fC: peak move {moved2:.2f} V, "
-                             f"flip {int(flip2)}")
+                lines.append(f"{label}: {name.upper()} back within 10 % of VDD after {text}")
+            if charge not in SECOND_CHARGES or not wrong or flipped(rows, cell, stored, [SECOND], vdd):
+                continue
+            for other_index, other_cell, _, other in cases():
+                if other_cell == cell and other != node:
+                    flip2, moved, line = second_strike(folder, charge, index, rows, other_index, other, cell, stored,
+                                                       vdd, settled)
+                    second += flip2
+                    moves.append(moved)
+                    lines.append(line)
         figures[f"single_flips_{charge}fc"] = single
-        figures[f"second_flips_{charge}fc"] = second
+        if charge in SECOND_CHARGES:
+            figures[f"second_flips_{charge}fc"] = second
         figures[f"flips_{charge}fc"] = single + second
         figures[f"stuck_nodes_{charge}fc"] = stuck
+        figures[f"least_move_{charge}fc_v"] = round(min(moves), 4)
     return lines, figures
 
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches  # noqa: E402
+import strike  # noqa: E402
 
 
 def run_deck(text):
@@ -360,6 +361,63 @@ class Edges(unittest.TestCase):
         nodes["pchb"] = flat(1.8)
         figures, _ = run_deck(measure_deck(nodes, 60, gen_benches.edges_measure(self.cells)))
         self.assertNotIn("read_margin_ns", figures)
+
+
+def run_in_folder(text, name):
+    """Runs a deck in ngspice in its own folder and returns one file that it wrote there, or None."""
+    if shutil.which("ngspice") is None:
+        raise AssertionError("ngspice is missing")
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "case.sp"
+        deck.write_text(text)
+        subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder)
+        written = Path(folder) / name
+        return written.read_text() if written.exists() else None
+
+
+class LevelSearch(unittest.TestCase):
+    """Resistors and current sources stand in for the level cell: N1 takes 1 uA from its rail side and gives
+    back V/R, so it settles where V = R x 1 uA, and N2 the same below its supply."""
+
+    def deck(self, n1_push="1u", n1_resistor="550k", n2_pull="1u", n2_resistor="880k"):
+        lines = ["level search case", ".param n1_level=0 n2_level=0", "Vdd vdd 0 1.8", "Rdd vdd 0 1k",
+                 "Vlevel_vdd level_vdd 0 1.8", "Vlevel_n1 xlevel.n1 0 0", "Vlevel_n2 level_vdd xlevel.n2 0",
+                 f"I1 0 xlevel.n1 {n1_push}", f"R1 xlevel.n1 0 {n1_resistor}",
+                 f"I2 xlevel.n2 0 {n2_pull}", f"R2 xlevel.n2 level_vdd {n2_resistor}",
+                 "Vst xlevel.st 0 0", "Vstb xlevel.stb 0 1.8", ".control"]
+        lines += strike.level_search() + [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def levels(self, **options):
+        text = run_in_folder(self.deck(**options), "settled_levels")
+        if text is None:
+            return None
+        return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+    def test_known_levels(self):
+        levels = self.levels()
+        self.assertAlmostEqual(levels["n1_level"], 0.55, delta=0.001)
+        self.assertAlmostEqual(levels["n2_level"], 1.8 - 0.88, delta=0.001)
+        self.assertEqual(levels["n1_sweep_stb"], 1.8)
+
+    def test_unequal_levels_in_both_orders(self):
+        levels = self.levels(n1_resistor="880k", n2_resistor="550k")
+        self.assertAlmostEqual(levels["n1_level"], 0.88, delta=0.001)
+        self.assertAlmostEqual(levels["n2_level"], 1.8 - 0.55, delta=0.001)
+
+    def test_node_pushed_onto_its_rail_rests_there(self):
+        levels = self.levels(n1_push="-1u", n2_pull="-1u")
+        self.assertEqual(levels["n1_level"], 0)
+        self.assertAlmostEqual(levels["n2_level"], 1.8, delta=1e-6)
+
+    def test_node_that_never_turns_gives_no_level(self):
+        levels = self.levels(n1_resistor="1e12")
+        self.assertEqual(levels["n1_level"], -1)
+
+    def test_missing_forced_node_gives_no_level(self):
+        text = run_in_folder(self.deck().replace("Vlevel_n2 level_vdd xlevel.n2 0\n", ""), "settled_levels")
+        self.assertIn("n2_level = -1", text)
+
 
 
 if __name__ == "__main__":
