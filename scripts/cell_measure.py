@@ -166,7 +166,48 @@ def leakage(folder):
     return [], {"i_hold0_na": hold0 * 1e9, "i_hold1_na": hold1 * 1e9, "hold0_over_hold1": hold0 / hold1}
 
 
-KINDS = {"hold": hold, "traffic": traffic, "leakage": leakage}
+IDLE = 1e-3
+READS = ((0, IDLE + 8.9e-9), (1, IDLE + 28.9e-9))
+PRECHARGED = IDLE + 20.9e-9
+
+
+def retention(folder):
+    """File: time, SO, word 0 ST N1 STB N2, word 1 ST N1 STB N2, VDD. Word 0 holds 0 from the settled levels and
+    word 1 holds 1 through an idle of IDLE, then word 0 and word 1 are read in turn, with a precharge between."""
+    rows = read_columns(folder / "retention", 11)
+    vdd = rows[0][10]
+    settled = read_settled(folder / "settled_levels", vdd)
+    lines = [f"settled levels holding 0: N1 {settled['n1']:.3f} V, N2 {settled['n2']:.3f} V"]
+    start = rows[0][0]
+    for offset, stored in ((2, 0), (6, 1)):
+        for index, node in enumerate(NODES):
+            value = value_at(rows, offset + index, start)
+            if stored == 0 and node in ("n1", "n2"):
+                if abs(value - settled[node]) > SET_LEVEL:
+                    raise ValueError(f"word 0: {node.upper()} starts at {value:.3f} V, not at its level "
+                                     f"{settled[node]:.3f} V")
+            elif off_level(value, stored, node, vdd) > 0.1 * vdd:
+                raise ValueError(f"word {stored}: {node.upper()} does not start at its rail ({value:.3f} V)")
+    figures = {}
+    for offset, stored in ((2, 0), (6, 1)):
+        ends = [value_at(rows, offset + index, IDLE) for index in range(4)]
+        lines.append(f"word {stored} after the idle: " + ", ".join(
+            f"{node.upper()} {value:.3f} V" for node, value in zip(NODES, ends)))
+        for node, value in zip(NODES, ends):
+            figures[f"word{stored}_{node}_v"] = value
+    errors = 0
+    for stored, time in READS:
+        read = value_at(rows, 1, time) > vdd / 2
+        errors += read != bool(stored)
+        lines.append(f"read of word {stored}: SO {value_at(rows, 1, time):.3f} V, read {int(read)}")
+    if value_at(rows, 1, PRECHARGED) > vdd / 2:
+        errors += 1
+        lines.append("SO still high after the precharge between the reads")
+    figures["read_errors"] = errors
+    return lines, figures
+
+
+KINDS = {"hold": hold, "traffic": traffic, "leakage": leakage, "retention": retention}
 
 
 def main(argv):

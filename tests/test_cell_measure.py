@@ -198,6 +198,81 @@ class ReadSettled(unittest.TestCase):
             self.read(skip="n1_sweep_stb")
 
 
+class Retention(unittest.TestCase):
+    def write(self, folder, so=None, word0=None, start0=None):
+        """SO low, then high during the read of word 1 unless so replaces the (time, volts) steps."""
+        idle = cell_measure.IDLE
+        so = so or [(0.0, 0.0), (idle + 22e-9, 0.0), (idle + 23e-9, VDD), (idle + 30e-9, VDD),
+                    (idle + 31e-9, 0.0)]
+        word0 = word0 or settled_rest()
+        times = sorted({0.0, idle - 1e-6, idle, idle + 40e-9} | {time for time, _ in so}
+                       | {time for _, time in cell_measure.READS} | {cell_measure.PRECHARGED})
+        rows = []
+        for time in times:
+            level = so[0][1]
+            for (t0, v0), (t1, v1) in zip(so, so[1:]):
+                if t0 <= time <= t1:
+                    level = v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
+            if time > so[-1][0]:
+                level = so[-1][1]
+            zero = start0 if (start0 and time == 0.0) else (word0 if time >= idle - 1e-6 else settled_rest())
+            rows.append([time, level] + zero + resting(1) + [VDD])
+        write_rows(folder / "retention", rows)
+        write_levels(folder)
+
+    def run_case(self, **options):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), **options)
+            return cell_measure.retention(Path(name))
+
+    def test_both_words_read_right(self):
+        lines, figures = self.run_case()
+        self.assertEqual(figures["read_errors"], 0)
+        self.assertAlmostEqual(figures["word0_n1_v"], 0.5, places=6)
+        self.assertAlmostEqual(figures["word0_n2_v"], 1.2, places=6)
+        self.assertAlmostEqual(figures["word1_st_v"], VDD, places=6)
+
+    def test_levels_are_those_at_the_end_of_the_idle(self):
+        _, figures = self.run_case(word0=[0.0, 0.7, VDD, 1.1])
+        self.assertAlmostEqual(figures["word0_n1_v"], 0.7, places=6)
+        self.assertAlmostEqual(figures["word0_n2_v"], 1.1, places=6)
+
+    def test_wrong_read_of_either_word_counts(self):
+        idle = cell_measure.IDLE
+        one_read_as_zero = self.run_case(so=[(0.0, 0.0), (idle + 40e-9, 0.0)])[1]
+        zero_read_as_one = self.run_case(so=[(0.0, 0.0), (idle + 2e-9, 0.0), (idle + 3e-9, VDD),
+                                             (idle + 10e-9, VDD), (idle + 11e-9, 0.0), (idle + 22e-9, 0.0),
+                                             (idle + 23e-9, VDD)])[1]
+        self.assertEqual(one_read_as_zero["read_errors"], 1)
+        self.assertEqual(zero_read_as_one["read_errors"], 1)
+
+    def test_sense_left_high_by_the_first_read_counts(self):
+        idle = cell_measure.IDLE
+        figures = self.run_case(so=[(0.0, 0.0), (idle + 2e-9, 0.0), (idle + 3e-9, VDD)])[1]
+        self.assertEqual(figures["read_errors"], 2)
+
+    def test_word_not_starting_at_its_levels_fails(self):
+        with self.assertRaises(ValueError):
+            self.run_case(start0=[0.0, 0.0, VDD, VDD])
+        with self.assertRaises(ValueError):
+            self.run_case(start0=[0.9, 0.5, VDD, 1.2])
+
+    def test_missing_and_garbled_files_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            with self.assertRaises(ValueError):
+                cell_measure.retention(folder)
+            self.write(folder)
+            (folder / "settled_levels").unlink()
+            with self.assertRaises(ValueError):
+                cell_measure.retention(folder)
+            self.write(folder)
+            with open(folder / "retention", "a") as handle:
+                handle.write("1e-3 0.1 x\n")
+            with self.assertRaises(ValueError):
+                cell_measure.retention(folder)
+
+
 class StrikeShape(unittest.TestCase):
     def test_carries_one_femtocoulomb(self):
         self.assertAlmostEqual(strike.charge_of(strike.strike_shape()), 1e-15, delta=1e-21)
