@@ -148,6 +148,8 @@ def traffic(folder):
 
 
 def leakage(folder):
+    """The floating N1 and N2 of the cell holding 0 are judged against the levels that the deck's own search
+    found, every other node against its rail."""
     values = read_printed(folder / "leakage.out")
     names = ["i(vz_vdd)", "i(vz_wwlb)", "i(vz_wblb)", "i(vz_rbl)", "i(vo_vdd)", "i(vo_wwlb)", "i(vo_wblb)",
              "i(vo_rbl)", "v(vdd)"] + [f"v(x{cell}.{node})" for cell in ("zero", "one") for node in NODES]
@@ -155,15 +157,23 @@ def leakage(folder):
     if missing:
         raise ValueError(f"leakage.out lacks {', '.join(missing)}")
     vdd = values["v(vdd)"]
+    settled = read_settled(folder / "settled_levels", vdd)
+    lines = [f"settled levels holding 0: N1 {settled['n1']:.3f} V, N2 {settled['n2']:.3f} V"]
     for cell, stored in (("zero", 0), ("one", 1)):
         for node in NODES:
-            if off_level(values[f"v(x{cell}.{node})"], stored, node, vdd) > 0.1 * vdd:
+            value = values[f"v(x{cell}.{node})"]
+            if stored == 0 and node in ("n1", "n2"):
+                off = abs(value - settled[node])
+                lines.append(f"cell holding 0: {node.upper()} at {value:.4f} V, {off * 1000:.1f} mV from its level")
+            else:
+                off = off_level(value, stored, node, vdd)
+            if off > 0.1 * vdd:
                 raise ValueError(f"cell holding {stored}: {node.upper()} lost its state at the operating point")
     hold0 = sum(values[f"i(vz_{pin})"] for pin in ("vdd", "wwlb", "wblb", "rbl"))
     hold1 = sum(values[f"i(vo_{pin})"] for pin in ("vdd", "wwlb", "wblb", "rbl"))
     if hold0 <= 0 or hold1 <= 0:
         raise ValueError("a cell draws no current from its high pins")
-    return [], {"i_hold0_na": hold0 * 1e9, "i_hold1_na": hold1 * 1e9, "hold0_over_hold1": hold0 / hold1}
+    return lines, {"i_hold0_na": hold0 * 1e9, "i_hold1_na": hold1 * 1e9, "hold0_over_hold1": hold0 / hold1}
 
 
 IDLE = 1e-3

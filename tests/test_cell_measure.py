@@ -141,36 +141,55 @@ class Traffic(unittest.TestCase):
 
 
 class Leakage(unittest.TestCase):
-    def write(self, folder, hold0=(1e-9, 0, 0, 0.5e-9), hold1=(3e-9, 0, 0, 0), zero_st=0.0):
+    def write(self, folder, hold0=(1e-9, 0, 0, 0.5e-9), hold1=(3e-9, 0, 0, 0), zero=None):
+        zero = zero or {}
         lines = [f"i(vz_{pin}) = {value:e}" for pin, value in zip(("vdd", "wwlb", "wblb", "rbl"), hold0)]
         lines += [f"i(vo_{pin}) = {value:e}" for pin, value in zip(("vdd", "wwlb", "wblb", "rbl"), hold1)]
         lines.append(f"v(vdd) = {VDD:e}")
-        for cell, stored in (("zero", 0), ("one", 1)):
-            for node, value in zip(cell_measure.NODES, resting(stored)):
-                if cell == "zero" and node == "st":
-                    value = zero_st
+        for cell, rest in (("zero", settled_rest()), ("one", resting(1))):
+            for node, value in zip(cell_measure.NODES, rest):
+                if cell == "zero":
+                    value = zero.get(node, value)
                 lines.append(f"v(x{cell}.{node}) = {value:e}")
         (folder / "leakage.out").write_text("\n".join(lines) + "\n")
+        write_levels(folder)
+
+    def run_case(self, **options):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), **options)
+            return cell_measure.leakage(Path(name))
 
     def test_sums_every_high_pin(self):
-        with tempfile.TemporaryDirectory() as name:
-            self.write(Path(name))
-            figures = cell_measure.leakage(Path(name))[1]
+        figures = self.run_case()[1]
         self.assertAlmostEqual(figures["i_hold0_na"], 1.5, places=6)
         self.assertAlmostEqual(figures["i_hold1_na"], 3.0, places=6)
         self.assertAlmostEqual(figures["hold0_over_hold1"], 0.5, places=6)
 
+    def test_floating_nodes_judged_against_their_levels(self):
+        # N1 at 0.5 V is its settled level, 0.3 V above VSS; 0.12 V off that level is still held
+        lines, _ = self.run_case(zero={"n1": 0.62})
+        self.assertTrue(any("N1 at 0.6200 V, 120.0 mV from its level" in line for line in lines))
+        with self.assertRaises(ValueError):
+            self.run_case(zero={"n2": SETTLED["n2"] + 0.2})
+        with self.assertRaises(ValueError):
+            self.run_case(zero={"n1": SETTLED["n1"] - 0.2})
+
     def test_lost_state_fails(self):
-        with tempfile.TemporaryDirectory() as name:
-            self.write(Path(name), zero_st=0.9)
-            with self.assertRaises(ValueError):
-                cell_measure.leakage(Path(name))
+        with self.assertRaises(ValueError):
+            self.run_case(zero={"st": 0.9})
 
     def test_missing_value_fails(self):
         with tempfile.TemporaryDirectory() as name:
             with self.assertRaises(ValueError):
                 cell_measure.leakage(Path(name))
             (Path(name) / "leakage.out").write_text("i(vz_vdd) = 1e-9\n")
+            with self.assertRaises(ValueError):
+                cell_measure.leakage(Path(name))
+
+    def test_missing_levels_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name))
+            (Path(name) / "settled_levels").unlink()
             with self.assertRaises(ValueError):
                 cell_measure.leakage(Path(name))
 

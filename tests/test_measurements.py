@@ -418,6 +418,9 @@ class LevelSearch(unittest.TestCase):
         text = run_in_folder(self.deck().replace("Vlevel_n2 level_vdd xlevel.n2 0\n", ""), "settled_levels")
         self.assertIn("n2_level = -1", text)
 
+    def test_hand_written_decks_carry_the_same_search(self):
+        for deck in ("leakage.sp", "retention.sp"):
+            self.assertIn(strike.LEVEL_SEARCH.strip("\n"), (ROOT / "benches" / deck).read_text())
 
 
 if __name__ == "__main__":
