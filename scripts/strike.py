@@ -170,7 +170,11 @@ reset
 """
 
 # After the level search the stored states are held by .ic and checked before every strike.
-STRIKE_OPTIONS = ["* the level cell off for the strikes", "alter @vlevel_vdd[dc] = 0"]
+STRIKE_OPTIONS = ["* the level cell off for the strikes", "alter @vlevel_vdd[dc] = 0",
+                  "* At -40 C the operating point of a run is found only by ngspice's transient op, which holds the",
+                  "* .ic states. Source stepping before it loses them (the settled N1 at 0.43 V in place of 0.55 V at",
+                  "* ss_cold), and full gmin stepping fails there after about ten seconds, so both are cut short.",
+                  "option gminsteps=3 srcsteps=0"]
 
 
 def rest_expression(cell, stored, node):
