@@ -213,6 +213,9 @@ Known limits
   operating point of the search's level deck on a copy). The level
   is below the threshold of XN2 at those corners, and the strike bench finds no flip at ss_cold, but
   the project row hold_dc (100 mV) is not met at ss_cold and stands in ``signoff/pending``.
+* With N1 at its settled level, XN2 is partly on against XP2, and at tt and -40 C the cell holding 0
+  draws 30.2 nA, against 5 pA holding 1 (leakage bench at revision e8d4cca). The specification
+  limits leakage at the fast corner and 125 C only.
 * While a one is held, XA1 has the supply across it, and the cell draws 211 nA at ff_hot (leakage bench,
   schematic, same run). The
   specification limits the current holding zero, which the calibration tables mostly hold.

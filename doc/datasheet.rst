@@ -297,16 +297,16 @@ Electrical characteristics
      - Holding 1
      - Run
    * - -40 C
-     - no figure
-     - no figure
+     - 30.2
+     - 0.0053
      - leakage_tt
    * - -20 C
-     - no figure
-     - no figure
+     - 0.902
+     - 0.0131
      - leakage_tt_low
    * - 0 C
-     - no figure
-     - no figure
+     - 0.0305
+     - 0.0547
      - leakage_tt_low
    * - 27 C
      - 0.0046
@@ -318,29 +318,30 @@ Electrical characteristics
      - leakage_tt
 
 Leakage is the current that one cell at rest draws from VDD and from its lines that sit at VDD, at a DC
-operating point with parked bitlines, with the cell's stored state checked at that point. Leakage
+operating point with parked bitlines. The floating N1 and N2 of the cell holding 0 start from the
+levels that a long idle leaves, which the bench finds itself as the hold bench does, and are checked
+against them at the operating point, with every other node checked against its rail. Leakage
 holding 0 is the figure that the specification limits (10 nA per bit at the fast corner and 125 C),
 because the calibration tables mostly hold zeros. Holding 1, the p access device XA1 is off with the
-full supply across it, so the cell leaks more.
+full supply across it, so the cell leaks more at 27 C and above.
 
-At 0 C and below the leakage bench prints no figure, because its own state check fails. At 0 C and
-at -20 C the floating N1 of the cell holding 0 sits at 0.27 V and 0.42 V at the operating point, above
-the bench's limit of a tenth of VDD (points ``tt_temp_0.0`` and ``tt_temp_-20.0`` of run
-leakage_tt_low). At -40 C the operating point that ngspice finds has lost the stored states. Both
-cells sit at ST = VSS and STB = VDD, with N1 at 0.57 V and N2 at 1.48 V, so the cell that should hold
-1 holds 0 (point ``tt_temp_-40.0`` of run leakage_tt). Its currents (30 nA per cell) therefore
-describe no held state. The floating level of N1 at low temperature is a known limit of the cell
-(bitcell, section Known limits), and the bench prints no figure at the crossings at -40 C either
-(design review, section Crossings).
+In the cold the floating N1 of a cell holding 0 settles well above VSS (0.27 V at 0 C, 0.42 V at
+-20 C and 0.57 V at -40 C at tt), because the gate-induced drain leakage of XP3 outweighs the off
+current of XA2. It then turns XN2 partly on against XP2, and at -40 C the cell holding 0 draws
+30.2 nA, most of it through XN2. This is a known limit of the cell (bitcell, section Known limits).
+At ss_cold the operating point is found only by gmin stepping, which drops the held state, and the
+bench prints no figure there.
 
 .. image:: datasheet_leakage.png
 
 The strike figures are from the strike bench. It writes a cell holding 0 and a cell holding 1 through
-the macro's own decoder and write drivers, parks the bitlines, and strikes each of the four storage
-nodes in both stored states (eight cases) at 50 fC and at 100 fC. From every case that leaves a node
-more than a tenth of VDD off its level 100 us after the strike, every other node of that cell is
-struck again with the same charge. A flip is ST on the wrong side of VDD/2 20 ns after a strike or at
-the end of the run.
+the macro's own decoder and write drivers and parks the bitlines. A third cell holding 0 is never
+written and starts from the floating levels that a long idle leaves (N1 0.549 V and N2 0.743 V at
+ss_cold), which the bench finds itself. Each of the four storage nodes of the three cells is struck
+(twelve cases) at 50 fC and at 100 fC, and a strike counts only when its source has delivered its
+charge within 1 %. From every case that leaves a node more than a tenth of VDD off its level 100 us
+after a 50 fC strike, and has not flipped the cell, every other node of that cell is struck again with
+50 fC. A flip is ST on the wrong side of VDD/2 20 ns after a strike or at the end of the run.
 
 .. list-table:: Strike flips
    :header-rows: 1
@@ -350,42 +351,37 @@ the end of the run.
      - 50 fC, second strike
      - 50 fC, nodes left wrong
      - 100 fC, first strike
-     - 100 fC, second strike
    * - tt
      - 0
      - 0
+     - 4
      - 2
-     - 2
-     - 6
    * - ss_cold
      - 0
      - 0
-     - 3
+     - 6
      - 1
-     - 3
    * - ff_hot
      - 0
      - 0
      - 0
      - 2
-     - 6
    * - sf_hot
      - 0
      - 0
-     - 1
      - 2
-     - 6
+     - 2
    * - fs_hot
      - 0
      - 0
-     - 1
      - 2
-     - 6
+     - 2
 
 At 100 fC a first strike flips a cell holding 1 when STB is struck up, and at every corner but
-ss_cold also when ST is struck down. The second
-strikes counted at 100 fC are struck on those flipped cells, so they add no new case. The strike
-charge without a flip therefore lies between 50 fC and 100 fC at every corner.
+ss_cold also when ST is struck down. No strike flips the cell holding 0, from its rails or from its
+settled levels. The strike charge without a flip therefore lies between 50 fC and 100 fC at every
+corner. The smallest move of a struck node under 50 fC is 0.33 V at tt, and 0.26 V (ST of the
+settled cell) at ff, 1.98 V, -40 C, where the strike still delivers its full charge.
 
 .. image:: datasheet_strike.png
 
@@ -539,7 +535,8 @@ from its layout (``make layout``, then the extraction that signoff makes of
 ``build/gds/rcs_bitcell.gds``, with capacitance), and every other block, kit cells included, is its
 schematic. The control bench contains only the clock and control logic, as schematics. No figure comes
 from the timed model. The runs below were made at revision e1c0325, whose drawn cell has XN1 at
-1.25 um, from the project's root after ``make netlists`` and ``make layout``.
+1.25 um, from the project's root after ``make netlists`` and ``make layout``, except the strike and
+leakage runs and their plots, which were made at revision e8d4cca.
 
 .. list-table::
    :header-rows: 1
