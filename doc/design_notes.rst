@@ -173,6 +173,317 @@ and 9 fA (ngspice's igidl and id of the two devices in a direct operating point 
 copy). Widening XA2 to 1.5 um moved the level to 0.51 V. The level stays below the threshold of XN2 and
 no strike flips the cell at ss_cold, but hold_dc is not met there.
 
+Strikes and retention from the settled levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both strike benches struck 20 ns after a write, with N1 and N2 of the written cells still at their
+rails. A word held through a long idle has them where their own leakages settle them, 0.549 V and
+0.743 V at ss_cold. Each strike bench now holds a third cell holding 0 (``xsettled``, word 1 of
+column 0 in strike, a cell on idle kit-buffer lines in cell_strike). It is never written, and .ic
+starts its N1 and N2 at the levels that the bench finds for itself. Its four nodes are cases 9 to 12,
+with second strikes from every state that they leave wrong, and they count in flips_50fc,
+stuck_nodes_50fc and the 100 fC figures. A node of this cell is wrong when it lies more than a tenth of
+VDD from its settled level towards the other rail, and its recovery time is measured to that level.
+
+The levels are found by the hold bench's method. A separate cell (``xlevel``) on its own supply, with
+its lines held at the parked levels by kit buffers, has N1 forced with N2 at VDD, then N2 forced with
+N1 at VSS. The forced node is stepped away from its rail by 0.1 V until the current that the cell
+drives into it turns back, that step is halved four times, and the level is interpolated between its
+ends. The levels go into the .ic parameters by alterparam and a reset, which also restores VDD.
+VDD of the bench is off during the search, because in the kit's HSPICE mode every point is a whole
+operating point, and at -40 C the strike deck reaches one only through ngspice's transient op. In
+that solution the current into N1 forced to 0 V was -0.28 nA at ss_cold, against +0.15 pA for the
+level cell alone (plain ngspice on copies of the strike deck of a working copy of revision 8f8b9e9,
+with the kit's HSPICE mode). With VDD off, each point converges by gmin stepping in about 0.3 s and
+the currents are within 0.5 % of those of the level cell alone. A .if block that left the bench out
+of the search is not usable, because any .if makes ngspice evaluate every model card of the kit, and
+some unused capacitor and resistor models use parameters that no corner file sets.
+
+.. list-table:: Settled levels holding 0, strike search against the hold bench (N2 as VDD minus n2_drop_mv)
+   :header-rows: 1
+
+   * - Corner
+     - N1, strike (V)
+     - N1, hold (V)
+     - N2, strike (V)
+     - N2, hold (V)
+   * - tt
+     - 0.0699
+     - 0.0698
+     - 1.7958
+     - 1.7956
+   * - ss_cold
+     - 0.5492
+     - 0.5490
+     - 0.7431
+     - 0.7436
+   * - ff_hot
+     - 0.0021
+     - 0.0026
+     - 1.9792
+     - 1.9788
+   * - sf_hot
+     - 0.0016
+     - 0.0017
+     - 1.5761
+     - 1.5757
+   * - fs_hot
+     - 0.0176
+     - 0.0178
+     - 1.9798
+     - 1.9797
+
+The fixed 0.3 V landing rule is replaced by the delivered charge. Each strike source's current is
+saved, integrated over the strike by the trapezoids of the run's own time points, and a run whose
+charge is more than 1 % from its nominal fails. The new rule found a fault at once. With the 10 ms
+maximum step of the first runs, case 1 at tt delivered 50.72 fC. A PWL source sets its next corner
+as a breakpoint only once a time point stands on the last one, and ngspice counts a point within
+1e-10 of the maximum step (1 ps) of a corner as on it, so after the first missed corner the rest of
+every strike was sampled at doubling steps. Every corner of both strikes is now also the first point
+of a zero current source of its own (``Ipace_*``), which sets it as a breakpoint in every run. The
+second strikes then delivered 50.65 fC until wrdata wrote its times with 12 digits in place of 8,
+which had rounded them to 10 ps at 100 us. In the runs below every strike delivered 49.96 to
+50.00 fC or 99.91 to 99.98 fC. The smallest peak move of a struck node at each charge is printed
+as least_move_50fc_v and least_move_100fc_v. From the settled levels at ff, 1.98 V, -40 C, ST holding
+0 moves by only 0.26 V under a full 50 fC, and the run passes.
+
+Each case switches its strike on by the source's multiplier (``alter @istrike9[m] = 50``) in place of
+alterparam and reset, which re-parsed the whole deck in 1.4 s a run at tt (plain ngspice profile of a
+working copy of revision 8f8b9e9). Second strikes run at 50 fC only, which strike_50fc and
+cell_strike_50fc count. The row strike_100fc is about a single strike, so flips_100fc is now the
+count of single flips (2 at tt in place of 8, where 6 were second strikes on cells that the first
+strike had already flipped), and no second strike follows a first strike that flipped the cell.
+
+At -40 C the operating point of every strike run is found only by ngspice's transient op. Source
+stepping before it loses the .ic levels (the settled N1 at 0.430 V in place of 0.549 V at ss_cold),
+and full gmin stepping fails there after about ten seconds a run, so the strike runs take
+``gminsteps=3 srcsteps=0``. With ``gminsteps=0`` as well the transient op failed in every run at ff,
+1.98 V, -40 C. Every case prints, before its strike, how far the nodes held at a rail are from it
+and where the settled N1 and N2 stand, and a run fails when a rail node is more than a tenth of
+VDD off or a settled node more than 10 mV off its level. A second strike also checks that the other
+cells are at rest and that the struck cell stands where the first run left it.
+
+.. list-table:: Strike benches from revision e8d4cca (``signoff sim signoff/rcs_sram16x16.toml strike`` and ``signoff sim signoff/rcs_bitcell.toml cell_strike``, extracted cell, other blocks schematic; both benches print the same figures)
+   :header-rows: 1
+
+   * - Corner
+     - Flips at 50 fC, first and second strike
+     - Nodes left wrong at 50 fC
+     - Settled cases left wrong at 50 fC
+     - Least move at 50 fC (V)
+     - Flips at 100 fC
+   * - tt
+     - 0, 0
+     - 4
+     - N1 (case 10), N2 (case 12)
+     - 0.329
+     - 2
+   * - ss_cold
+     - 0, 0
+     - 6
+     - N1 and STB (case 10), N2 (case 12)
+     - 0.334
+     - 1
+   * - ff_hot
+     - 0, 0
+     - 0
+     - none
+     - 0.345
+     - 2
+   * - sf_hot
+     - 0, 0
+     - 2
+     - N2 (case 12)
+     - 0.368
+     - 2
+   * - fs_hot
+     - 0, 0
+     - 2
+     - N1 (case 10)
+     - 0.391
+     - 2
+
+At ss_cold a strike that lifts the settled N1 to 2.99 V turns XN2 on against XP2, and STB is still
+0.20 V below VDD 100 us later. It is back within a tenth of VDD after 0.144 s, while N1 is still at
+1.68 V after 1 s. No second strike from that state flips the cell. The strike bench was also run at
+the -40 C crossings (``signoff sim scripts/crossings.toml strike``): no flip at 50 fC at ff, 1.98 V
+(least move 0.259 V), sf, 1.62 V (0.292 V), fs, 1.62 V (0.371 V) or ss with low RC (0.383 V).
+
+.. list-table:: ngspice elapsed time (s), shared machine, before (revision 8f8b9e9) and after (revision e8d4cca)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+     - Sum
+   * - strike, before
+     - 42.5
+     - 161.2
+     - 29.0
+     - 38.1
+     - 39.7
+     - 310.5
+   * - strike, after
+     - 47.2
+     - 84.3
+     - 34.0
+     - 40.4
+     - 41.5
+     - 247.4
+   * - cell_strike, before
+     - 9.2
+     - 8.2
+     - 5.6
+     - 8.4
+     - 7.1
+     - 38.5
+   * - cell_strike, after
+     - 12.3
+     - 15.9
+     - 8.7
+     - 10.1
+     - 10.4
+     - 57.4
+   * - retention, new
+     - 2.3
+     - 3.6
+     - 2.1
+     - 2.0
+     - 2.5
+     - 12.5
+   * - leakage, before
+     - 1.7
+     - not run
+     - 1.4
+     - not run
+     - not run
+     -
+   * - leakage, after
+     - 0.8
+     - 2.4
+     - 0.7
+     - 0.8
+     - 0.9
+     -
+
+The tt runs of strike and cell_strike before and after were made side by side. strike at tt took
+15,246 time points over 36 runs after, against 12,445 over 34 runs before. The ss_cold run is faster,
+because its runs no longer reset the deck or spend seconds in gmin and source stepping that fails.
+
+The retention bench (``benches/retention.sp``) holds one column of drawn cells with its own write
+driver parked, precharge, sense and an output latch on SO. Word 0 holds 0 and starts by .ic from the
+levels that the bench finds as the strike benches do, word 1 and the other fourteen words hold 1.
+After 1 ms of idle, with the step left to grow, word 0 and then word 1 are read through the read
+port. The bench prints read_errors (a read of SO at VDD/2 at the end of each read wordline pulse, and
+SO back low after the precharge between them), and the four nodes of both words at the end of the
+idle. Its project row retention (at most 0 read errors) holds at every corner. It uses Gear
+integration, because the trapezoidal rule rang on SO by 0.3 V from point to point once the step had
+grown.
+
+.. list-table:: Retention (``signoff sim signoff/rcs_sram16x16.toml retention`` at the corners, ``signoff sim scripts/crossings.toml retention`` at the crossings, revision e8d4cca, extracted cell)
+   :header-rows: 1
+
+   * - Corner
+     - Read errors
+     - Word 0 N1 after 1 ms (V)
+     - Word 0 N2 after 1 ms (V)
+     - Word 1 STB after 1 ms (mV)
+   * - tt
+     - 0
+     - 0.070
+     - 1.796
+     - 0.0
+   * - ss_cold
+     - 0
+     - 0.549
+     - 0.743
+     - 0.0
+   * - ff_hot
+     - 0
+     - 0.004
+     - 1.979
+     - 0.4
+   * - sf_hot
+     - 0
+     - 0.002
+     - 1.576
+     - 0.1
+   * - fs_hot
+     - 0
+     - 0.018
+     - 1.980
+     - 0.0
+   * - ff, 1.98 V, -40 C
+     - 0
+     - 0.541
+     - 1.970
+     - 0.0
+   * - sf, 1.62 V, -40 C
+     - 0
+     - 0.240
+     - 0.608
+     - 0.0
+   * - fs, 1.62 V, -40 C
+     - 0
+     - 0.557
+     - 1.620
+     - 0.0
+   * - ss, 1.62 V, -40 C, low RC
+     - 0
+     - 0.549
+     - 0.743
+     - 0.0
+
+ST of word 0 stays within 5 uV of VSS and STB of word 0 at VDD in every run. At sf, 1.62 V, -40 C the
+settled N2 lies 1.01 V below VDD and XP1 is partly on against XN1, and the word still reads 0.
+
+The leakage bench takes its levels the same way and starts the operating point of the cell holding 0
+from them by .nodeset. Its floating N1 and N2 are judged against the levels (within a tenth of VDD)
+and every other node against its rail. The idle wordlines now come from kit buffers in place of the
+two row decoders, because with the decoders the operating point at -40 C was found only by gmin
+stepping, which dropped the state of the cell holding 1. leak_hold0 at ff_hot is 0.23533 nA in place
+of 0.23544 nA, because the decoder held its idle WWL and RWL at 0.254 mV and the buffers hold them at
+1.4 uV. The planted fault latch_p_min_length still reads 15.86 nA there (on a copy with the patch and
+``make layout``).
+
+.. list-table:: Leakage from the settled levels (``signoff sim signoff/rcs_sram16x16.toml leakage``, revision e8d4cca, extracted cell)
+   :header-rows: 1
+
+   * - Condition
+     - Settled N1, N2 (V)
+     - i_hold0_na
+     - i_hold1_na
+   * - tt, 27 C
+     - 0.070, 1.796
+     - 0.0046
+     - 0.345
+   * - tt, 0 C (``--at temp=0``)
+     - 0.269, 1.790
+     - 0.0305
+     - 0.0547
+   * - tt, -40 C (``--at temp=-40``)
+     - 0.573, 1.481
+     - 30.2
+     - 0.0053
+   * - ss_cold
+     - 0.549, 0.743
+     - no figure
+     - no figure
+   * - ff_hot
+     - 0.002, 1.979
+     - 0.235
+     - 210.7
+
+At tt and -40 C the cell holding 0 draws 30.2 nA, 5,700 times as much as the cell holding 1. The
+settled N1 at 0.573 V turns XN2 partly on, and 30.17 nA flows from XP2 through XN2 (device currents
+of the schematic cell in a copy of the ``--schematic`` run of that point). The limit of
+10 nA applies at ff_hot only, but this is the current of a word of zeros after a long idle in the
+cold. At ss_cold the operating point is found only by gmin stepping, which drops the held state of
+the cell holding 0 even when every node starts at its level, and the bench prints no figure.
+
 Benches
 -------
 
@@ -240,6 +551,28 @@ Benches
   was not caught. The patch now also draws XP1 at 0.15 um in the layout script and the fault
   rebuilds the layout. A patched copy reads 15.9 nA at ff_hot (``signoff sim leakage --corner
   ff_hot``).
+
+* In the kit's HSPICE mode every point of a DC sweep is a whole operating point, started afresh. A
+  0.01 V sweep of both floating nodes over the whole strike deck at ss_cold (402 points) took 9.5
+  minutes, and 22 of its points fell back to ngspice's transient op (plain ngspice with the kit's
+  HSPICE mode, working copy of revision 8f8b9e9). The level search therefore steps and halves, and
+  solves the level cell alone.
+* The waveforms of the strike benches at revision e8d4cca were read once in their own wrdata files.
+  strike at ss_cold, case 10: the settled cell stands at N1 0.549 V and N2 0.743 V at 30 ns, N1
+  peaks at 2.99 V 50 ps into the strike while the strike current delivers 49.97 fC, STB falls to
+  1.30 V by 31 ns as XN2 turns on and is at 1.42 V 100 us later, N1 is at 1.94 V then and at 1.68 V
+  after 1 s, and ST never leaves VSS by more than 8 mV. The written cell holding 0 of the same run
+  starts with N1 at -0.13 V after its write and drifts to 0.49 V by 1 s, towards the level that the
+  idle cell already has. cell_strike at tt, case 12: N2 of the settled cell falls from 1.796 V to
+  -1.06 V, is back at -0.05 V at 100 us, at 1.20 V at 7 ms and at its level by 1 s, while ST moves
+  by at most 0.12 V.
+* The retention waveform at tt was read once (revision e8d4cca). The levels of word 0 stay at
+  0.070 V and 1.796 V through the idle (128 time points in 1 ms), RWL0 lifts its ST by 2 mV, SO stays
+  at VSS through the read of word 0 and rises through VDD/2 0.63 ns after the edge of the RWL1
+  source, and the read of word 1 pulls N2 of word 0 down by 13 mV through the read bitline. With the
+  trapezoidal rule (a working copy before revision bf3ddd8) SO alternated between 1.59 and 1.93 V
+  from point to point at the 2 ns step of the read window, so the bench uses Gear.
+* The leakage bench prints operating-point values, which were read in leakage.out at each corner.
 
 Run time
 ~~~~~~~~
