@@ -199,7 +199,7 @@ the currents are within 0.5 % of those of the level cell alone. A .if block that
 of the search is not usable, because any .if makes ngspice evaluate every model card of the kit, and
 some unused capacitor and resistor models use parameters that no corner file sets.
 
-.. list-table:: Settled levels holding 0, strike search against the hold bench (N2 as VDD minus n2_drop_mv)
+.. list-table:: Settled levels holding 0 from the strike bench's search and from the hold bench (N2 as VDD minus n2_drop_mv), ``signoff sim`` at revision e8d4cca, extracted cell
    :header-rows: 1
 
    * - Corner
@@ -237,9 +237,11 @@ The fixed 0.3 V landing rule is replaced by the delivered charge. Each strike so
 saved, integrated over the strike by the trapezoids of the run's own time points, and a run whose
 charge is more than 1 % from its nominal fails. The new rule found a fault at once. With the 10 ms
 maximum step of the first runs, case 1 at tt delivered 50.72 fC. A PWL source sets its next corner
-as a breakpoint only once a time point stands on the last one, and ngspice counts a point within
-1e-10 of the maximum step (1 ps) of a corner as on it, so after the first missed corner the rest of
-every strike was sampled at doubling steps. Every corner of both strikes is now also the first point
+as a breakpoint only once a time point stands on the last one, and a time point within about 1e-10
+of the maximum step of a corner (1 ps here) is taken as standing on it. With a 5 ms maximum step
+every corner of a test source was hit, and with 6 ms the corner 0.6 ps after a time point was lost,
+and every later one with it (plain ngspice, one PWL current source into an RC). The strikes were
+therefore sampled at doubling steps after their first corner. Every corner of both strikes is now also the first point
 of a zero current source of its own (``Ipace_*``), which sets it as a breakpoint in every run. The
 second strikes then delivered 50.65 fC until wrdata wrote its times with 12 digits in place of 8,
 which had rounded them to 10 ps at 100 us. In the runs below every strike delivered 49.96 to
@@ -252,13 +254,15 @@ alterparam and reset, which re-parsed the whole deck in 1.4 s a run at tt (plain
 working copy of revision 8f8b9e9). Second strikes run at 50 fC only, which strike_50fc and
 cell_strike_50fc count. The row strike_100fc is about a single strike, so flips_100fc is now the
 count of single flips (2 at tt in place of 8, where 6 were second strikes on cells that the first
-strike had already flipped), and no second strike follows a first strike that flipped the cell.
+strike had already flipped), and no second strike follows a first strike that flipped the cell. The
+second runs take a 10 us maximum step in place of 2 us, and printed the same peak moves and flips at
+tt (working copies of revision 8f8b9e9).
 
 At -40 C the operating point of every strike run is found only by ngspice's transient op. Source
 stepping before it loses the .ic levels (the settled N1 at 0.430 V in place of 0.549 V at ss_cold),
 and full gmin stepping fails there after about ten seconds a run, so the strike runs take
 ``gminsteps=3 srcsteps=0``. With ``gminsteps=0`` as well the transient op failed in every run at ff,
-1.98 V, -40 C. Every case prints, before its strike, how far the nodes held at a rail are from it
+1.98 V, -40 C (working copy of revision 8f8b9e9). Every case prints, before its strike, how far the nodes held at a rail are from it
 and where the settled N1 and N2 stand, and a run fails when a rail node is more than a tenth of
 VDD off or a settled node more than 10 mV off its level. A second strike also checks that the other
 cells are at rest and that the struck cell stands where the first run left it.
@@ -306,7 +310,8 @@ cells are at rest and that the struck cell stands where the first run left it.
 At ss_cold a strike that lifts the settled N1 to 2.99 V turns XN2 on against XP2, and STB is still
 0.20 V below VDD 100 us later. It is back within a tenth of VDD after 0.144 s, while N1 is still at
 1.68 V after 1 s. No second strike from that state flips the cell. The strike bench was also run at
-the -40 C crossings (``signoff sim scripts/crossings.toml strike``): no flip at 50 fC at ff, 1.98 V
+the -40 C crossings (``signoff sim scripts/crossings.toml strike``, revision e8d4cca): no flip at 50 fC
+at ff, 1.98 V
 (least move 0.259 V), sf, 1.62 V (0.292 V), fs, 1.62 V (0.371 V) or ss with low RC (0.383 V).
 
 .. list-table:: ngspice elapsed time (s), shared machine, before (revision 8f8b9e9) and after (revision e8d4cca)
