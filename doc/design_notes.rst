@@ -310,9 +310,9 @@ cells are at rest and that the struck cell stands where the first run left it.
 At ss_cold a strike that lifts the settled N1 to 2.99 V turns XN2 on against XP2, and STB is still
 0.20 V below VDD 100 us later. It is back within a tenth of VDD after 0.144 s, while N1 is still at
 1.68 V after 1 s. No second strike from that state flips the cell. The strike bench was also run at
-the -40 C crossings (``signoff sim scripts/crossings.toml strike``, revision e8d4cca): no flip at 50 fC
-at ff, 1.98 V
-(least move 0.259 V), sf, 1.62 V (0.292 V), fs, 1.62 V (0.371 V) or ss with low RC (0.383 V).
+the -40 C crossings (``signoff sim scripts/crossings.toml strike``, revision e8d4cca). It found no
+flip at 50 fC at ff, 1.98 V (least move 0.259 V), sf, 1.62 V (0.292 V), fs, 1.62 V (0.371 V) or ss
+with low RC (0.383 V).
 
 .. list-table:: ngspice elapsed time (s), shared machine, before (revision 8f8b9e9) and after (revision e8d4cca)
    :header-rows: 1
