@@ -6,6 +6,7 @@ from pathlib import Path
 
 NODES = ("st", "n1", "stb", "n2")
 TRUE_NODES = ("st", "n1")
+SET_LEVEL = 0.01
 
 
 def level(stored, node):
@@ -45,6 +46,24 @@ def read_printed(path):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def read_settled(path, vdd):
+    """Levels of N1 and N2 that a deck's own level search wrote, after checking that its swept cell held ST
+    and STB at their rails at the start of both sweeps and that both levels lie within the supply."""
+    values = read_printed(path)
+    names = ["n1_level", "n2_level"] + [f"{node}_sweep_{driven}" for node in ("n1", "n2") for driven in ("st", "stb")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path.name} lacks {', '.join(missing)}")
+    for node in ("n1", "n2"):
+        if off_level(values[f"{node}_sweep_st"], 0, "st", vdd) > 0.1 * vdd or \
+                off_level(values[f"{node}_sweep_stb"], 0, "stb", vdd) > 0.1 * vdd:
+            raise ValueError(f"the level search lost the stored state of its cell while sweeping {node.upper()}")
+    levels = {"n1": values["n1_level"], "n2": values["n2_level"]}
+    if not all(0 <= value <= vdd for value in levels.values()):
+        raise ValueError(f"settled levels outside the supply: N1 {levels['n1']:.3f} V, N2 {levels['n2']:.3f} V")
+    return levels
 
 
 def settle_level(sweep, rail_high):
@@ -129,6 +148,8 @@ def traffic(folder):
 
 
 def leakage(folder):
+    """The floating N1 and N2 of the cell holding 0 are judged against the levels that the deck's own search
+    found, every other node against its rail."""
     values = read_printed(folder / "leakage.out")
     names = ["i(vz_vdd)", "i(vz_wwlb)", "i(vz_wblb)", "i(vz_rbl)", "i(vo_vdd)", "i(vo_wwlb)", "i(vo_wblb)",
              "i(vo_rbl)", "v(vdd)"] + [f"v(x{cell}.{node})" for cell in ("zero", "one") for node in NODES]
@@ -136,18 +157,67 @@ def leakage(folder):
     if missing:
         raise ValueError(f"leakage.out lacks {', '.join(missing)}")
     vdd = values["v(vdd)"]
+    settled = read_settled(folder / "settled_levels", vdd)
+    lines = [f"settled levels holding 0: N1 {settled['n1']:.3f} V, N2 {settled['n2']:.3f} V"]
     for cell, stored in (("zero", 0), ("one", 1)):
         for node in NODES:
-            if off_level(values[f"v(x{cell}.{node})"], stored, node, vdd) > 0.1 * vdd:
+            value = values[f"v(x{cell}.{node})"]
+            if stored == 0 and node in ("n1", "n2"):
+                off = abs(value - settled[node])
+                lines.append(f"cell holding 0: {node.upper()} at {value:.4f} V, {off * 1000:.1f} mV from its level")
+            else:
+                off = off_level(value, stored, node, vdd)
+            if off > 0.1 * vdd:
                 raise ValueError(f"cell holding {stored}: {node.upper()} lost its state at the operating point")
     hold0 = sum(values[f"i(vz_{pin})"] for pin in ("vdd", "wwlb", "wblb", "rbl"))
     hold1 = sum(values[f"i(vo_{pin})"] for pin in ("vdd", "wwlb", "wblb", "rbl"))
     if hold0 <= 0 or hold1 <= 0:
         raise ValueError("a cell draws no current from its high pins")
-    return [], {"i_hold0_na": hold0 * 1e9, "i_hold1_na": hold1 * 1e9, "hold0_over_hold1": hold0 / hold1}
+    return lines, {"i_hold0_na": hold0 * 1e9, "i_hold1_na": hold1 * 1e9, "hold0_over_hold1": hold0 / hold1}
 
 
-KINDS = {"hold": hold, "traffic": traffic, "leakage": leakage}
+IDLE = 1e-3
+READS = ((0, IDLE + 8.9e-9), (1, IDLE + 28.9e-9))
+PRECHARGED = IDLE + 20.9e-9
+
+
+def retention(folder):
+    """File: time, SO, word 0 ST N1 STB N2, word 1 ST N1 STB N2, VDD. Word 0 holds 0 from the settled levels and
+    word 1 holds 1 through an idle of IDLE, then word 0 and word 1 are read in turn, with a precharge between."""
+    rows = read_columns(folder / "retention", 11)
+    vdd = rows[0][10]
+    settled = read_settled(folder / "settled_levels", vdd)
+    lines = [f"settled levels holding 0: N1 {settled['n1']:.3f} V, N2 {settled['n2']:.3f} V"]
+    start = rows[0][0]
+    for offset, stored in ((2, 0), (6, 1)):
+        for index, node in enumerate(NODES):
+            value = value_at(rows, offset + index, start)
+            if stored == 0 and node in ("n1", "n2"):
+                if abs(value - settled[node]) > SET_LEVEL:
+                    raise ValueError(f"word 0: {node.upper()} starts at {value:.3f} V, not at its level "
+                                     f"{settled[node]:.3f} V")
+            elif off_level(value, stored, node, vdd) > 0.1 * vdd:
+                raise ValueError(f"word {stored}: {node.upper()} does not start at its rail ({value:.3f} V)")
+    figures = {}
+    for offset, stored in ((2, 0), (6, 1)):
+        ends = [value_at(rows, offset + index, IDLE) for index in range(4)]
+        lines.append(f"word {stored} after the idle: " + ", ".join(
+            f"{node.upper()} {value:.3f} V" for node, value in zip(NODES, ends)))
+        for node, value in zip(NODES, ends):
+            figures[f"word{stored}_{node}_v"] = value
+    errors = 0
+    for stored, time in READS:
+        read = value_at(rows, 1, time) > vdd / 2
+        errors += read != bool(stored)
+        lines.append(f"read of word {stored}: SO {value_at(rows, 1, time):.3f} V, read {int(read)}")
+    if value_at(rows, 1, PRECHARGED) > vdd / 2:
+        errors += 1
+        lines.append("SO still high after the precharge between the reads")
+    figures["read_errors"] = errors
+    return lines, figures
+
+
+KINDS = {"hold": hold, "traffic": traffic, "leakage": leakage, "retention": retention}
 
 
 def main(argv):
