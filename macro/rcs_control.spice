@@ -78,8 +78,10 @@ Xolg_nand clkb rel VSS VSS VDD VDD olg_bar sky130_fd_sc_hd__nand2_2
 Xolg_drive olg_bar VSS VSS VDD VDD OLG sky130_fd_sc_hd__inv_4 $ 16 output latch gates
 
 * write window and write enable
+* The write wordline enable waits for eqe_late, one delay cell after WEN, so both write bitlines
+* are at their rails before the wordline opens a cell onto them.
 Xwindow CLK window VSS VSS VDD VDD wp sky130_fd_sc_hd__and2b_1
-Xwrite_nand wel wp precharge_late VSS VSS VDD VDD write_bar sky130_fd_sc_hd__nand3_2
+Xwrite_nand wel wp eqe_late VSS VSS VDD VDD write_bar sky130_fd_sc_hd__nand3_2
 Xwrite_drive write_bar VSS VSS VDD VDD EN_W sky130_fd_sc_hd__inv_4 $ 16 nand3 inputs of the decoder
 
 * write driver enable
@@ -87,8 +89,8 @@ Xwen_nand wel precharge_bar park precharge_late VSS VSS VDD VDD wen_bar sky130_f
 Xwen_drive wen_bar VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4 $ 16 write drivers at 4 fF
 
 * equalize enable
-* In a write cycle the write wordline and WEN wait one delay cell after CLK fall, and the equalize
-* enable is high for that cell and again for one cell after WEN falls. Each write driver that holds
+* In a write cycle WEN waits one delay cell after CLK fall, and the equalize enable is high for
+* that cell and again for one cell after WEN falls. Each write driver that holds
 * a one joins its write bitlines then, so each line is charged from the middle level only. The
 * lines are never left joined while the latches are open, because that holds them at the middle
 * level for the whole high phase and lets the floating nodes of unselected cells drift.
