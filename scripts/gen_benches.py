@@ -499,11 +499,19 @@ def edges_measure(cells):
     lines += guarded("wbl_moves", "when v(xcol0.wbl)=top*0.9 fall=last from=10n to=40n")
     lines += guarded("rwl_off", "when v(rwl5)=0.3 fall=1")
     lines += guarded("pchb_falls", "when v(pchb)=top*0.9 fall=1 from=30n")
-    lines += [missing(["wwl_off", "wbl_moves", "rwl_off", "pchb_falls"]),
+    # settling of the write of one: both lines within a tenth of VDD of their rails before the wordline
+    # passes 0.3 V
+    lines += guarded("wwl_on", "when v(wwl5)=0.3 rise=1")
+    lines += guarded("wbl_high", "when v(xcol0.wbl)=top*0.9 rise=1 from=10n")
+    lines += guarded("wblb_low", "when v(xcol0.wblb)=top*0.1 fall=1 from=10n")
+    lines += [missing(["wwl_off", "wbl_moves", "rwl_off", "pchb_falls", "wwl_on", "wbl_high", "wblb_low"]),
               "let write_margin_ns = (wbl_moves - wwl_off) * 1e9",
               "let read_margin_ns = (pchb_falls - rwl_off) * 1e9",
+              "let settled = (wbl_high gt wblb_low) * wbl_high + (wbl_high le wblb_low) * wblb_low",
+              "let settle_margin_ns = (wwl_on - settled) * 1e9",
               "if (lost_states eq 0) * (missing eq 0)",
-              'echo "write_margin_ns = $&write_margin_ns"', 'echo "read_margin_ns = $&read_margin_ns"', "end"]
+              'echo "write_margin_ns = $&write_margin_ns"', 'echo "read_margin_ns = $&read_margin_ns"',
+              'echo "settle_margin_ns = $&settle_margin_ns"', "end"]
     return lines
 
 

@@ -319,10 +319,14 @@ class ReadAccess(unittest.TestCase):
 class Edges(unittest.TestCase):
     cells = [("xload5_0", 0), ("xload5_1", 0)]
 
-    def nodes(self, wbl_moves=15.4, pchb_falls=42.3, held=0.0):
-        nodes = {"wwl5": [(0, 0.0), (5.0, 0.0), (5.1, 1.8), (14.4, 1.8), (14.6, 0.0)],
+    def nodes(self, wbl_moves=15.4, pchb_falls=42.3, held=0.0, wbl_rises=11.0, wblb_falls=11.2):
+        """WBL rises from 0 and WBLB falls from 1.8 over 0.2 ns from the times given, so each crosses its
+        tenth of VDD 0.18 ns later; wwl5 crosses 0.3 V rising at 12.0167 ns."""
+        nodes = {"wwl5": [(0, 0.0), (12.0, 0.0), (12.1, 1.8), (14.4, 1.8), (14.6, 0.0)],
                  "rwl5": [(0, 0.0), (25.0, 0.0), (25.1, 1.8), (40.4, 1.8), (40.6, 0.0)],
-                 "xcol0.wbl": [(0, 1.8), (wbl_moves - 0.1, 1.8), (wbl_moves + 0.1, 1.8 * 0.8)],
+                 "xcol0.wbl": [(0, 0.0), (wbl_rises, 0.0), (wbl_rises + 0.2, 1.8), (wbl_moves - 0.1, 1.8),
+                               (wbl_moves + 0.1, 1.8 * 0.8)],
+                 "xcol0.wblb": [(0, 1.8), (wblb_falls, 1.8), (wblb_falls + 0.2, 0.0)],
                  "pchb": [(0, 1.8), (pchb_falls - 0.1, 1.8), (pchb_falls + 0.1, 1.8 * 0.8)]}
         for cell, _ in self.cells:
             nodes[f"{cell}.st"] = flat(held)
@@ -346,9 +350,26 @@ class Edges(unittest.TestCase):
 
     def test_dip_while_the_cell_flips_is_not_the_park(self):
         nodes = self.nodes()
-        nodes["xcol0.wbl"] = [(0, 1.8), (8.0, 1.8), (8.2, 1.5), (8.6, 1.8), (15.3, 1.8), (15.5, 1.8 * 0.8)]
+        nodes["xcol0.wbl"] = [(0, 0.0), (11.0, 0.0), (11.2, 1.8), (12.5, 1.8), (12.7, 1.5), (13.1, 1.8), (15.3, 1.8),
+                              (15.5, 1.8 * 0.8)]
         figures, _ = run_deck(measure_deck(nodes, 60, gen_benches.edges_measure(self.cells)))
         self.assertAlmostEqual(figures["write_margin_ns"], 15.4 - 14.5667, delta=0.01)
+
+    def test_settle_margin_takes_the_later_line(self):
+        figures, _ = self.run_case()
+        self.assertAlmostEqual(figures["settle_margin_ns"], 12.0167 - 11.38, delta=0.01)
+        figures, _ = self.run_case(wbl_rises=11.3, wblb_falls=10.5)
+        self.assertAlmostEqual(figures["settle_margin_ns"], 12.0167 - 11.48, delta=0.01)
+
+    def test_lines_settling_after_the_wordline_are_negative(self):
+        figures, _ = self.run_case(wbl_rises=12.2, wblb_falls=11.0)
+        self.assertAlmostEqual(figures["settle_margin_ns"], 12.0167 - 12.38, delta=0.01)
+
+    def test_line_that_never_settles_prints_no_margin(self):
+        nodes = self.nodes()
+        nodes["xcol0.wblb"] = [(0, 1.8), (11.2, 1.8), (11.4, 0.5)]
+        figures, _ = run_deck(measure_deck(nodes, 60, gen_benches.edges_measure(self.cells)))
+        self.assertNotIn("settle_margin_ns", figures)
 
     def test_lost_load_state_prints_no_margin(self):
         figures, _ = self.run_case(held=0.4)
