@@ -856,6 +856,287 @@ equalizer then stayed on for a few gate delays after WEN began to drive. With th
 cut to half a delay cell, the park devices drove the lines back between the pulse and WEN, and the
 bench drew 265.5 uA (``signoff sim supply --corner tt`` on both copies).
 
+Cross-coupled write driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each write driver again has a cross-coupled p pair, XMPC1 and XMPC2, whose drains are WBL and WBLB
+and whose gates are the opposite lines. Their common source HX is fed from VDD through a header of
+two p devices in series, gated by NA and EQ. The header conducts only in a write of one, once the
+driver's own equalizer has let go of the lines, and the pair then holds WBL at VDD beside XMPL while
+the selected cell flips. In a write of zero the lines keep their park levels, held by XMNL and
+XMPR, and the pair stays off. The pair and the header are of minimum width (0.42 um), because XMPL
+still carries the write and each gate of the pair is a line of 93 fF.
+
+The pair is keyed on the driver's own signals, because EQE is high through most of the write. In a
+copy of the edges deck at tt with the driver and control of revision 8321ae2 (plain ngspice, the
+driver on its own supply source, waveform read once) WEN rises at
+10.84 ns, EQE falls at the end of its early pulse at 11.01 ns and rises again at 11.36 ns, and it
+stays high until 15.83 ns, 0.55 ns after WEN falls. The write wordline is above VDD/2 from 11.69 to
+14.59 ns, so a pair that waited for EQE to fall would be off for the whole of it. A header on WEN
+alone would open while EQ still joins the lines, because EQ falls after NA (11.05 ns, against
+10.89 ns for NA). With NA and EQ as its gates, the header opens when EQ falls and closes when NA
+rises at 15.40 ns, before EQB falls at 15.52 ns and EQ joins the lines again.
+
+Parked nodes
+^^^^^^^^^^^^
+
+The parked driver leaves no node floating. The data takes the top device of the nand that makes
+NA, of the equalizer gate and of the park gate. An inverse of the data (DB) drives a 0.42 um tie
+from the node below each of those devices to VSS (NS, NE1 and NP, and NE2 through XMNE2, whose gate
+NA is high when parked). With the data low those nodes would otherwise float between off devices
+whenever WEN and EQE are low. With the data high each hangs from its gate's output through an on
+device, and the tie is off. A tie is on only while the device above it is off, so it never carries
+current. HX and the header's middle node HY are held at VDD through XMPC2 from the parked WBLB.
+Every device now has its drain and source junctions, and the zero junctions of NE1, NE2 and NP are
+gone.
+
+.. list-table:: hold with the new driver (``signoff sim hold``, revision 8321ae2, schematic driver, extracted cell)
+   :header-rows: 1
+
+   * - Corner
+     - dc_dev_mv
+     - gmin_shift_mv
+     - Time (s)
+   * - tt
+     - 69.842
+     - 3.2e-05
+     - 4.3
+   * - ss_cold
+     - 876.45
+     - 0.374
+     - 4.7
+   * - ff_hot
+     - 12.897
+     - 0
+     - 4.3
+   * - sf_hot
+     - 44.279
+     - 1.2e-06
+     - 3.4
+   * - fs_hot
+     - 17.855
+     - 5.0e-07
+     - 3.7
+
+Every figure is the same as at revision 8f8b9e9 within 0.03 mV. No run fell back to a transient
+operating point, and ss_cold took 4.7 s against about 7 s before.
+
+Settling before the wordline
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+As built, EN_W and WEN left the control from one edge, and the write wordline opened while the
+lines were still moving. The edges bench now prints settle_margin_ns, the time from both lines
+within 10 % of their rails (the later of WBL rising through 0.9 VDD and WBLB falling through 0.1 VDD
+after CLK fall) to the write wordline rising through 0.3 V. On revision 8f8b9e9 with this measure it
+read -0.128 ns at tt (the wordline at 0.3 V at 11.08 ns and the lines settled at 11.21 ns).
+
+The write wordline enable now takes eqe_late, WEN delayed by one delay cell, in place of
+precharge_late, so the wordline opens one cell after WEN. No gate is added, and EN_W still falls
+with the write window, before WEN. The wordline is shorter by that cell.
+
+.. list-table:: Write timing (``signoff sim edges``, revision 8321ae2, and ``signoff sim control``, revision 16f85fa, schematic blocks, extracted cell)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settle_margin_ns
+     - 0.453
+     - 0.775
+     - 0.354
+   * - write wordline above 0.3 V (ns)
+     - 3.06
+     - 4.92
+     - 2.54
+   * - edges_write, write_margin_ns
+     - 0.939
+     - 1.636
+     - 0.709
+   * - edges_read, read_margin_ns
+     - 1.709
+     - 3.016
+     - 1.300
+   * - CLK fall to EN_W (ns, control bench)
+     - not run
+     - 2.575
+     - 1.210
+   * - CLK fall to WEN (ns, control bench)
+     - not run
+     - 1.404
+     - 0.681
+
+The wordline was above 0.3 V for 3.59 ns at tt before. clock_stop is met at ss_cold and ff_hot.
+The row edges_settle holds the margin at ss_cold and ff_hot. The edges bench took 38.5 s at tt,
+41.3 s at ss_cold and 41.5 s at ff_hot, against 33.8 s at tt on revision 8f8b9e9.
+
+Periphery bench
+^^^^^^^^^^^^^^^
+
+The periphery bench now makes EQE as the control does, as the or of an early pulse that ends just
+after WEN rises and WEN delayed by one cell, so both edges of EQ are exercised. It raises the write
+wordline of word 15 in the first column 0.5 ns after WEN in the write of one. That cell starts at 0
+and must hold 1 at the end. Two figures feed the rows pair_drive and pair_equalizer at ss_cold and
+ff_hot. A gate counts as on once it is past VDD/2 toward its conducting rail.
+
+* pair_drive_mv is the least margin below VDD/2 of NA, EQ and WBLB (the pair's gate on its
+  conducting side) while the write wordline is above VDD/2.
+* pair_eq_overlap_ns is the time for which the header (NA and EQ both below VDD/2) and the
+  equalizer (EQ above VDD/2 or EQB below it) are on together.
+
+Because EQ is one of the header's gates, the start of a write cannot overlap under this definition,
+and the figure is set by the end of the write, where NA must rise through VDD/2 before EQB falls
+through it. Note that the figure reads the gates as the driver connects them. On a copy at tt with
+the header's EQ device always on, it still read 0, so the wiring is held by the netlist and the
+repository's check of the pair, not by this figure.
+
+.. list-table:: Periphery bench (``signoff sim periphery``, revision 8321ae2, schematic blocks, extracted cell)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pair_drive_mv
+     - 535.0
+     - 508.6
+     - 559.8
+   * - pair_eq_overlap_ns
+     - 0
+     - 0
+     - 0
+   * - NA above VDD/2 to EQB below VDD/2 at the end of the write (ns, from the waveform)
+     - 0.113
+     - 0.171
+     - 0.089
+   * - t_write_ns
+     - 0.312
+     - 0.638
+     - 0.247
+   * - rbl_margin0_mv
+     - 774.5
+     - 791.2
+     - 628.7
+   * - ngspice time (s)
+     - 50.6
+     - 49.9
+     - 61.0
+
+t_write_ns now starts from the middle level that the early pulse leaves, and is 0.312 ns at tt
+against 0.434 ns for the bench of revision 8f8b9e9, whose lines started from their park levels.
+rbl_margin0_mv was 771.8 mV there, and the bench took 47.9 s at tt.
+
+The waveform at tt, read once on a copy that writes out WEN, EQE, NA, EQ, EQB, HX, both lines, the
+wordline and the written cell, shows EQ on from 7.86 to 8.37 ns with the lines at 0.87 and 1.06 V
+when WEN rises at 8.15 ns. NA is below VDD/2 from 8.21 ns. The wordline is above VDD/2 from 8.64 to
+12.38 ns, and during it WBL stays above 1.61 V, WBLB below 0.37 V and HX above 1.69 V while STB
+falls (8.73 ns) and ST rises (9.06 ns) to 1.81 V. After WEN falls at 16.18 ns, NA rises through
+VDD/2 at 16.31 ns and EQB falls at 16.42 ns, the lines meet at 0.89 and 0.82 V by 17.0 ns and are
+parked by 18.0 ns. In the write of zero at 28 ns WBL stays below 2 mV and WBLB above 1.77 V.
+
+Supply current
+^^^^^^^^^^^^^^
+
+The first form of the new driver (revision 16f85fa) drew 245.27 uA in ``signoff sim supply --corner
+tt``, against 237.33 uA for revision 8f8b9e9 (run on an export of it), which left 4.7 uA under the
+limit of 250 uA. The equalizer gate's stack (XMNE1 to XMNE3) is now 0.42 um wide in place of
+0.84 um. It only has to bring EQ within the delay cell of each equalize window, and EQB now falls
+0.11 ns after NA rises at the end of a write at tt in place of 0.08 ns. supply_current is
+233.88 uA at revision 8321ae2, 16.1 uA under the limit. The equalized lines are a little further
+apart when WEN rises (0.80 and 1.12 V in the edges deck at tt, against 0.86 and 1.10 V).
+
+The charge of a write is taken on copies of the edges deck at tt with the driver's VDD on its own
+source (plain ngspice, schematic driver and control, extracted cell), integrated from 5 to 22 ns
+around the write of one that starts at CLK fall at 10 ns and ends with the park after CLK rise.
+
+.. list-table:: Charge from the driver's VDD in one write of one at tt (fC)
+   :header-rows: 1
+
+   * - Driver and control
+     - Charge
+   * - revision 8f8b9e9 as built
+     - 378.4
+   * - copy of it with junctions on NE1, NE2 and NP
+     - 383.4
+   * - copy with the ties and DB as well
+     - 386.0
+   * - driver of 815eb87, control of 8f8b9e9
+     - 392.0
+   * - driver of 815eb87 without the pair, control of 9649ba3
+     - 390.3
+   * - driver and control of 16f85fa
+     - 396.7
+   * - driver and control of 8321ae2
+     - 386.2
+   * - driver of 8321ae2 without the pair
+     - 379.9
+
+The pair and its header take 6.3 fC a write, about 2.5 uA for 16 columns at one write
+every 40 ns, against the 10 fC (4 uA) allowed to them. With the control of 9649ba3 the same driver
+draws 4.3 fC more than with that of 8f8b9e9, which was not traced further. The supply bench fell
+by 11.4 uA with the narrower stack, more than the driver's own 10.5 fC a write accounts for (4.2 uA
+at 16 columns). Part of the rest is the lighter load on EQE, 3.3 fC a write from the main supply of
+the same deck with one driver on EQE, and the remainder was not traced.
+
+Had the pair taken more than 4 uA, XMPL would have been cut from 3 to 2 um, since the pair also
+holds WBL. On the same copy of the edges deck that saves 3.9 fC a write in the driver's supply,
+while the main supply draws 2.3 fC more, against 13.4 fC for the narrower stack (ngspice's own
+integral over the same window). It was not needed, and XMPL stays at 3 um.
+
+The pair shortens the write at ss_cold by 11 ps. write_ns is 1.627 ns at ss_cold without mismatch
+(``signoff sim write_2ns --corner ss_cold --samples 0``, revision 8321ae2), 1.638 ns on a copy of
+that run without the pair, and 1.638 ns at revision 8f8b9e9. At tt it is 0.919 ns against
+0.924 ns at 8f8b9e9, and the bench takes 7.9 s against 7.7 s.
+
+Rows run with the new driver
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table:: Rows that the driver and the control touch (``signoff sim``, schematic blocks, extracted cell)
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Result
+   * - write_2ns
+     - ss_cold and ff_hot, 30 samples each, revision 8321ae2
+     - 0 fails in every sample; write_ns 1.558 to 1.710 ns at ss_cold and 0.454 to 0.545 ns at ff_hot (433 s and 308 s for the 30 runs)
+   * - hold_dc, hold_gmin
+     - all five corners, revision 8321ae2
+     - as in the table above
+   * - edges_write, edges_read, edges_settle
+     - tt, ss_cold and ff_hot, revision 8321ae2
+     - as in the table above
+   * - pair_drive, pair_equalizer
+     - tt, ss_cold and ff_hot, revision 8321ae2
+     - as in the table above
+   * - clock_stop
+     - ss_cold and ff_hot, revision 16f85fa (the control is unchanged since)
+     - met (wen_low_when_stopped 1)
+   * - hold_traffic
+     - ff_hot and sf_hot, revision 8321ae2
+     - 65.33 mV at ff_hot (717 s) and 27.45 mV at sf_hot (688 s), against 64.7 mV (revision d2a68f5) and 28.46 mV (revision cfd6df3) above
+   * - read_disturb
+     - fs_hot and ff_hot, 10 samples each, revision 8321ae2
+     - worst of 10 samples 12.60 mV at fs_hot and 15.96 mV at ff_hot, read_errors 0 (120 s and 141 s for the 10 runs)
+   * - supply_current
+     - tt, revision 8321ae2
+     - 233.88 uA
+   * - patterns
+     - tt and ss_cold, revision 8321ae2
+     - 0 errors at both (1045 s at tt, 1028 s at ss_cold)
+   * - function_tt
+     - tt
+     - 0 errors at revision 8321ae2 (706 s) and at revision 16f85fa (657 s)
+   * - leak_hold0, leak_ratio
+     - ff_hot and tt, revision 8321ae2
+     - 0.235 nA at ff_hot, ratio 0.0133 at tt
+   * - strike_50fc
+     - tt, revision 8321ae2
+     - 0 flips; the stretch rows print the same as at revision 8f8b9e9 (8 flips at 100 fC, 2 nodes stuck at 50 fC)
+
+write_2ns and read_disturb ran at fewer corners and samples than their rows. The other corners and
+samples, and every other row, are left to the CI run.
+
 hold_traffic with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
