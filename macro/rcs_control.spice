@@ -90,10 +90,10 @@ Xwen_drive wen_bar VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4 $ 16 write drivers
 
 * equalize enable
 * In a write cycle WEN waits one delay cell after CLK fall, and the equalize enable is high for
-* that cell and again for one cell after WEN falls. Each write driver that holds
-* a one joins its write bitlines then, so each line is charged from the middle level only. The
-* lines are never left joined while the latches are open, because that holds them at the middle
-* level for the whole high phase and lets the floating nodes of unselected cells drift.
+* that cell and again for one cell after WEN falls. Each write driver that holds a one joins its
+* write bitlines then, so each line is charged from the middle level only. The lines are never
+* left joined while the latches are open, because that holds them at the middle level for the
+* whole high phase and lets the floating nodes of unselected cells drift.
 Xprecharge_delay precharge_bar VSS VSS VDD VDD precharge_late sky130_fd_sc_hd__clkdlybuf4s50_1
 Xeqe_early precharge_late wel precharge_bar VSS VSS VDD VDD eqe_early sky130_fd_sc_hd__and3b_1
 Xeqe_delay WEN VSS VSS VDD VDD eqe_late sky130_fd_sc_hd__clkdlybuf4s50_1
