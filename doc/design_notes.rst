@@ -1098,8 +1098,8 @@ Rows run with the new driver
      - Run
      - Result
    * - write_2ns
-     - ss_cold and ff_hot, 30 samples each, revision 8321ae2
-     - 0 fails in every sample; write_ns 1.558 to 1.710 ns at ss_cold and 0.454 to 0.545 ns at ff_hot (433 s and 308 s for the 30 runs)
+     - ss_cold and ff_hot, 30 samples each, revision 8321ae2; tt, sf_hot and fs_hot, 30 samples each, revision afafd62 (the same circuits)
+     - 0 fails in every sample; write_ns 0.865 to 0.964 ns at tt, 1.558 to 1.710 ns at ss_cold, 0.454 to 0.545 ns at ff_hot, 1.190 to 1.329 ns at sf_hot and 0.459 to 0.549 ns at fs_hot (292, 433, 308, 279 and 279 s for the 30 runs)
    * - hold_dc, hold_gmin
      - all five corners, revision 8321ae2
      - as in the table above
@@ -1130,12 +1130,15 @@ Rows run with the new driver
    * - leak_hold0, leak_ratio
      - ff_hot and tt, revision 8321ae2
      - 0.235 nA at ff_hot, ratio 0.0133 at tt
+   * - read_access, model_agreement
+     - read_access at tt and ss_cold, model at tt, revision afafd62
+     - 2.368 ns and 3.171 ns, 8.14 %, as before
    * - strike_50fc
      - tt, revision 8321ae2
      - 0 flips; the stretch rows print the same as at revision 8f8b9e9 (8 flips at 100 fC, 2 nodes stuck at 50 fC)
 
-write_2ns and read_disturb ran at fewer corners and samples than their rows. The other corners and
-samples, and every other row, are left to the CI run.
+read_disturb ran at two corners with 10 samples, fewer than its row. Its other corners and samples,
+and every row not in the table, are left to the CI run.
 
 hold_traffic with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
