@@ -1104,11 +1104,11 @@ Rows run with the new driver
      - all five corners, revision 8321ae2
      - as in the table above
    * - edges_write, edges_read, edges_settle
-     - tt, ss_cold and ff_hot, revision 8321ae2
-     - as in the table above
+     - tt, ss_cold and ff_hot, revision 8321ae2; sf_hot and fs_hot, revision afafd62
+     - as in the table above; settle_margin_ns 0.594 and 0.374 ns, write_margin_ns 1.211 and 0.831 ns, read_margin_ns 2.280 and 1.398 ns at sf_hot and fs_hot
    * - pair_drive, pair_equalizer
-     - tt, ss_cold and ff_hot, revision 8321ae2
-     - as in the table above
+     - tt, ss_cold and ff_hot, revision 8321ae2; sf_hot and fs_hot, revision afafd62
+     - as in the table above; pair_drive_mv 447.2 and 570.2 mV, pair_eq_overlap_ns 0 at sf_hot and fs_hot
    * - clock_stop
      - ss_cold and ff_hot, revision 16f85fa (the control is unchanged since)
      - met (wen_low_when_stopped 1)
@@ -1116,14 +1116,14 @@ Rows run with the new driver
      - ff_hot and sf_hot, revision 8321ae2
      - 65.33 mV at ff_hot (717 s) and 27.45 mV at sf_hot (688 s), against 64.7 mV (revision d2a68f5) and 28.46 mV (revision cfd6df3) above
    * - read_disturb
-     - fs_hot and ff_hot, 10 samples each, revision 8321ae2
-     - worst of 10 samples 12.60 mV at fs_hot and 15.96 mV at ff_hot, read_errors 0 (120 s and 141 s for the 10 runs)
+     - fs_hot and ff_hot, 10 samples each, revision 8321ae2, and 30 samples each, revision afafd62
+     - worst of 30 samples 12.73 mV at fs_hot and 16.28 mV at ff_hot, read_errors 0 (328 s and 352 s for the 30 runs)
    * - supply_current
      - tt, revision 8321ae2
      - 233.88 uA
    * - patterns
-     - tt and ss_cold, revision 8321ae2
-     - 0 errors at both (1045 s at tt, 1028 s at ss_cold)
+     - tt and ss_cold, revision 8321ae2; ff_hot, sf_hot and fs_hot, revision afafd62
+     - 0 errors at every corner (1045, 1028, 927, 825 and 936 s)
    * - function_tt
      - tt
      - 0 errors at revision 8321ae2 (706 s) and at revision 16f85fa (657 s)
@@ -1137,8 +1137,8 @@ Rows run with the new driver
      - tt, revision 8321ae2
      - 0 flips; the stretch rows print the same as at revision 8f8b9e9 (8 flips at 100 fC, 2 nodes stuck at 50 fC)
 
-read_disturb ran at two corners with 10 samples, fewer than its row. Its other corners and samples,
-and every row not in the table, are left to the CI run.
+read_disturb ran at two of its five corners. Its other corners, and every row not in the table,
+are left to the CI run.
 
 hold_traffic with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
