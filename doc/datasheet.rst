@@ -75,7 +75,10 @@ The inputs are captured when CLK falls. In the low phase of CLK that follows, th
 addressed word rises if RE was high, and the write wordline of the addressed word rises if WE was high.
 A read-only cycle raises no write wordline and a write-only cycle no read wordline. The write is
 self-timed from CLK fall, and the write drivers park the write bitlines at the levels of a written zero
-(WBL low, WBLB high) when it ends. In the high phase the read bitlines are precharged.
+(WBL low, WBLB high) when it ends. In a write of one each driver first joins its two lines, then
+pulls WBL up and WBLB down, and a cross-coupled p pair holds the high line at VDD while the cell
+flips. The write wordline rises only once both lines are within 10 % of their rails. In the high
+phase the read bitlines are precharged.
 
 The output latches are transparent only in read cycles while CLK is low, and close at CLK rise, so Q
 holds in every other cycle. A read and a write of different words in one cycle both take effect. A
@@ -270,8 +273,8 @@ Electrical characteristics
      -
    * - supply current
      - tt, 1.80 V, 27 C, 50 MHz, write of all ones and read of all ones alternating
-     - 237.3 uA (limit 250 uA)
-     - supply_tt
+     - 233.9 uA (limit 250 uA)
+     - check
    * - leakage per bit, holding 0
      - ff_hot (ff, 1.98 V, 125 C)
      - 0.235 nA (limit 10 nA)
@@ -536,15 +539,19 @@ from its layout (``make layout``, then the extraction that signoff makes of
 schematic. The control bench contains only the clock and control logic, as schematics. No figure comes
 from the timed model. The runs below were made at revision e1c0325, whose drawn cell has XN1 at
 1.25 um, from the project's root after ``make netlists`` and ``make layout``, except the strike and
-leakage runs and their plots, which were made at revision e8d4cca.
+leakage runs and their plots, which were made at revision e8d4cca. Revision c59f120 then brought the
+cross-coupled write driver and took the write wordline enable one delay cell later. Its clean-clone
+``make check`` printed the read access of the table above at every corner to the digits printed
+there, and the supply current of run check. The control_C runs were not made again, and the input
+latches and their gate are unchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Command
-   * - supply_tt
-     - ``signoff sim signoff/rcs_sram16x16.toml supply --corner tt --samples 0 -j 1 --out build/sheet/supply_tt``
+   * - check
+     - ``make check`` on a clean clone of revision c59f120, whose write driver has its cross-coupled pair (the row supply_current)
    * - read_access_tt
      - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --samples 0 -j 1 --out build/sheet/read_access_tt``
    * - read_access_vdd

@@ -969,8 +969,8 @@ runs on this machine (above), so it is given at the speed of that run. It is an 
      - 
 
 The other benches are control, supply, edges, strike, hold, leakage, model and cell_strike, which
-were not changed here. The estimate does not include the retention bench and the strikes from the
-settled levels, which are yet to come.
+were not changed here. The estimate does not include the retention bench, the strikes from the
+settled levels and the periphery bench's rows, which came later.
 
 On two cores the macro's configuration gets two jobs and the bitcell configuration one. The
 8f8b9e9 run spent 3,046 s of wall time against 12,735 s over five jobs (2,547 s), so about 500 s went
@@ -980,6 +980,14 @@ of CI's 120. At the speed of the clean-clone run of revision cfd6df3, whose benc
 (20,522 s in place of 12,735 s, 1.61 times slower), the same work takes 9,397 x 1.61 / 2 + 500 x 1.61 =
 8,370 s, 140 minutes, which does not fit. On eight cores the estimate is 9,397 / 5 + 500 =
 2,380 s, less the 280 s that the planted fault no longer spends in five read_access runs one at a time.
+
+The clean-clone ``make check`` of revision c59f120, with all of these and the cross-coupled write
+driver, took 8,908 s of ngspice time over 361 runs and 1873 s of wall time on eight cores, with five
+macro jobs and three bitcell jobs. By bench: patterns 4,592 s, traffic 948 s, function 649 s,
+write_2ns 461 s, read_disturb 448 s, control 379 s, read_access 316 s, supply 293 s, strike 288 s,
+periphery 122 s, model 119 s, decoder 115 s, edges 80 s, cell_strike 62 s, hold 19 s, retention 12 s
+and leakage 3 s. The planted faults took 63 s in place of about 600 s. At the speed of this run the
+two-core estimate above becomes 8,908 / 2 + 500 = 4,950 s, about 83 minutes.
 
 Device bypass and the read_disturb end time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1632,8 +1640,8 @@ ff_hot. A gate counts as on once it is past VDD/2 toward its conducting rail.
 Because EQ is one of the header's gates, the start of a write cannot overlap under this definition,
 and the figure is set by the end of the write, where NA must rise through VDD/2 before EQB falls
 through it. Note that the figure reads the gates as the driver connects them. On a copy at tt with
-the header's EQ device always on, it still read 0, so the wiring is held by the netlist and the
-repository's check of the pair, not by this figure.
+the header's EQ device always on, it still read 0, so this figure does not check the wiring of the
+header.
 
 .. list-table:: Periphery bench (``signoff sim periphery``, revision 8321ae2, schematic blocks, extracted cell)
    :header-rows: 1

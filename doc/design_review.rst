@@ -185,6 +185,80 @@ are from the schematic unless they say otherwise, and name their run.
      - See C6. The circuit fault is aimed at a short bench.
      - See C6.
 
+Review of revision 8f8b9e9
+--------------------------
+
+The built macro was reviewed again at revision 8f8b9e9, with the drawn cell extracted into every
+macro bench, together with the plan of its next steps (F rows). The rows below are the cases of that
+review that concern the circuits, the strikes and the run time. Unless a row names another run, its
+last figure is from the clean-clone ``make check`` of revision c59f120, extracted cell and schematic
+blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last figure
+   * - D1
+     - The write driver was not cross-coupled, as the specification names it. The pair had been removed when the equalizer came in, and no document said so.
+     - high
+     - A cross-coupled p pair (XMPC1, XMPC2) pulls the high write bitline to VDD through the whole write, behind a header (XMPH1, XMPH2) gated by the driver's own NA and EQ. It is off while the driver is parked and while its equalizer joins the lines.
+     - pair_drive: the header gates and the gate of the pair's on side stay at least 509 mV below VDD/2 while the write wordline is high (ss_cold, ff_hot). pair_equalizer: 0 ns of overlap. The figure can only fail at the end of a write, because the pair's header takes EQ itself.
+   * - F1
+     - A pair keyed on EQE would be off for most of the wordline pulse, and a header on WEN alone would be on while EQ joins the lines.
+     - major
+     - The header takes NA, so it is on only in a write of one, and EQ, so it waits for the driver's own equalizer to end. NA rises before EQB falls at the end of a write (0.113 ns at tt, 0.171 ns at ss_cold, 0.089 ns at ff_hot, periphery waveforms on revision 8321ae2).
+     - pair_drive and pair_equalizer, as above.
+   * - F4
+     - The supply budget left 12.7 uA of headroom, and the pair was allowed 4 uA (about 10 fC per column per write).
+     - major
+     - The pair takes 6.3 fC per column per write of one at tt, about 2.5 uA (driver supply on copies of the edges deck, 386.2 fC with the pair and 379.9 fC without). The equalizer gate's stack went from 0.84 to 0.42 um. At ss_cold the pair makes the write 11 ps faster.
+     - supply_current: 233.9 uA at tt against 237.3 uA at revision 8f8b9e9. The aim of 225 uA stays in ``signoff/pending``.
+   * - F2
+     - Three stack nodes of the parked driver floated between off devices, so they carried no junction, and with junctions the hold sweeps at -40 C stopped converging.
+     - major
+     - A minimum n device gated by the inverted data (XMTS, XMTE, XMTP) ties each of NS, NE1 and NP to VSS whenever the data device above it is off. Every device of the driver has its junctions.
+     - hold: dc_dev_mv 70, 876, 13, 44 and 18 mV at the five corners, as before, with every operating point found directly. hold_dc stays out of reach at ss_cold (below).
+   * - Settle
+     - WEN and EN_W left from one edge, so the write wordline rose about 0.24 ns after WEN at tt while the write bitlines settled about 0.54 ns after it.
+     - minor
+     - EN_W waits for WEN delayed by one delay cell (eqe_late), so both lines are within 10 % of their rails when the wordline rises. The wordline is one delay cell shorter, 2.54 ns above 0.3 V at ff_hot.
+     - edges_settle: settle_margin_ns 0.77 and 0.35 (ss_cold, ff_hot). write_2ns: no cell unwritten in 30 samples at any corner.
+   * - D2
+     - Both strike benches struck 20 ns after a write, with N1 and N2 at their rails, which a long idle never leaves them at.
+     - high
+     - Each strike bench finds the settled levels of a cell holding 0 by the hold bench's method and starts a third cell from them by .ic. Its four nodes are struck as cases 9 to 12, with second strikes. A retention bench idles a word holding 0 from its settled levels and a word holding 1 for 1 ms and reads both. The leakage bench starts from the settled levels.
+     - strike_50fc and cell_strike_50fc: 0 flips at every corner, settled cases included. retention: 0 read errors at every corner, and none at the four -40 C crossings (design notes). Leakage holding 0 at tt: 0.0305 nA at 0 C and 30.2 nA at -40 C. At ss_cold the leakage bench prints no figure (``signoff/pending``, crossings).
+   * - D3
+     - A strike was taken as landed when it moved its node by 0.3 V, which a full 50 fC strike from the settled levels does not do at ff, 1.98 V, -40 C (0.26 V).
+     - medium
+     - A strike has landed when its source has delivered its charge within 1 %, integrated over the run's own time points. Every corner of a strike is also a breakpoint of a zero current source of its own.
+     - strike and cell_strike: every strike delivered 49.96 to 50.00 fC or 99.91 to 99.98 fC (revision e8d4cca). least_move_50fc_v is printed as a figure.
+   * - Fallback
+     - The operating points of write_2ns, strike and read_disturb converged only by ngspice's transient fallback, so a node could float or be unsettled.
+     - medium
+     - write_2ns and read_disturb hold one column, the decoder rows that they use and idle cells, and reach their operating points directly (none of 30 samples at ss_cold fell back, against 2 and 5 before). Every held cell is checked on all four nodes before they measure. The strike benches take ``gminsteps=3 srcsteps=0`` and check all twelve stored nodes before every strike.
+     - write_2ns and read_disturb: lost_states 0 in every sample. strike: the state line of every case.
+   * - hold_dc
+     - At ss_cold the floating N1 settles 0.55 V above VSS and N2 0.88 V below VDD.
+     - medium
+     - Not met. At -40 C the gate-induced drain leakage of XP3 outweighs the off current of XA2 by two orders and does not fall with temperature. Three sizings are recorded, and the row carries them as out of reach. Strikes and retention from these levels are judged directly.
+     - hold_dc: 876 mV at ss_cold, printed as unmet and listed in ``signoff/pending``. strike_50fc and retention from the settled levels, as above.
+   * - D7
+     - .ci/run did not check the tools that make check needs, and make bist exited 0 when its bench failed.
+     - medium
+     - .ci/run checks every tool and path of make check, installs the Debian ones that are missing and names the rest. make bist exits 1 on a failure or an unknown output, and make check stops before signoff when a build step or a test fails.
+     - .ci/run of the clean clone of revision c59f120. tests/test_bist.py runs the descending-upwards fault patch on a copy.
+   * - D7, F5
+     - make check took 3,046 to 4,821 s on eight cores and 12,735 to 20,522 s of ngspice time, so two cores would not finish within CI's 120 minutes.
+     - medium
+     - write_2ns, read_disturb and traffic hold idle cells (the drawn cell's access devices and wire) in place of whole columns and decoders. The planted wordline driver fault is caught by the decoder bench's row wordline_delay at every corner, in about 11 s a run. The job cap is taken from the memory of one whole-macro run (3.94 GB), and the bitcell's configuration runs beside the macro's on the cores left. The 30-minute aim is not met while patterns simulates 49 cycles of the whole macro at five corners.
+     - make check of revision c59f120: 1873 s of wall time and 8,908 s of ngspice time over 361 runs, on eight cores. The ledger is in the design notes (Run time).
+
 Crossings
 ---------
 

@@ -26,10 +26,12 @@ macro has no trim.
 
 ## Results
 
-Every figure below is from one `make check` run on a clean clone of revision cfd6df3, in which
+Every figure below is from one `make check` run on a clean clone of revision c59f120, in which
 `signoff run` ran each bench at the corners of its row. Every macro bench simulates the bitcell's
-extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`) in every column,
-with every other block as its schematic. The row cell_strike_50fc is from the extracted cell alone.
+extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`), with every other
+block as its schematic. In write_2ns, read_disturb and traffic the words that a bench neither writes
+nor reads are idle cells, the extracted cell's access devices, read stack and wire with its storage
+nodes tied to their rails. The row cell_strike_50fc is from the extracted cell alone.
 model_agreement compares the timed model with that extracted read path. bist_bench and bist_reset
 are logic simulations in Icarus Verilog around the timed model, and the flow rows come from the
 stock OpenROAD flow on the self-test controller. An empty cell is a corner that the row does not
@@ -39,14 +41,14 @@ run, and the rows that are not met stand in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | read_access (ns) | at most 5 | 2.37 | 3.17 | 2.04 | 2.60 | 2.20 |
 | write_2ns (cells left unwritten, worst of 30 mismatch samples) | 0 | 0 | 0 | 0 | 0 | 0 |
-| strike_50fc (flips, first and second strikes) | 0 | 0 | 0 | 0 | 0 | 0 |
+| strike_50fc (flips, first and second strikes, from rest and from the settled levels) | 0 | 0 | 0 | 0 | 0 | 0 |
 | cell_strike_50fc (flips, extracted cell alone) | 0 | 0 | 0 | 0 | 0 | 0 |
-| strike_100fc (flips, stretch) | 0 | 8 | 4 | 8 | 8 | 8 |
-| strike_stuck_50fc (nodes left wrong, stretch) | 0 | 2 | 3 | 0 | 1 | 1 |
-| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 7.9 | 10.3 | 16.3 | 6.7 | 12.9 |
+| strike_100fc (flips of single strikes, stretch) | 0 | 2 | 1 | 2 | 2 | 2 |
+| strike_stuck_50fc (nodes left wrong, stretch) | 0 | 4 | 6 | 0 | 2 | 2 |
+| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 7.8 | 5.9 | 15.7 | 6.5 | 12.3 |
 | leak_hold0 (nA) | at most 10 at ff_hot | | | 0.24 | | |
 | leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.013 | | | | |
-| supply_current (uA) | at most 250 at tt | 237.3 | | | | |
+| supply_current (uA) | at most 250 at tt | 233.9 | | | | |
 | function_tt (bits wrong) | 0 | 0 | | | | |
 | patterns (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
 | model_agreement (%) | at most 15 at tt | 8.14 | | | | |
@@ -54,32 +56,43 @@ run, and the rows that are not met stand in `signoff/pending`.
 | bist_reset (outputs X or Z after reset) | 0 | 0 | | | | |
 | flow_route (violations) | 0 | 0 | | | | |
 | flow_setup, flow_hold (ns, worst of slow and fast with 5 % derate) | at least 0 | 2.31, 0.31 | | | | |
-| hold_dc (mV, project row) | at most 100 | 70 | 876 | 13 | 44 | 18 |
+| hold_dc (mV, project row, out of reach at ss_cold) | at most 100 | 70 | 876 | 13 | 44 | 18 |
 | hold_gmin (mV, project row) | at most 10 | 0.00003 | 0.37 | 0 | 0.000001 | 0.0000005 |
-| hold_traffic (mV, project row) | at most 100 | | | 64.7 | 28.5 | |
-| edges_write, edges_read (ns, project rows) | at least 0 | | 1.52, 3.02 | 0.67, 1.30 | | |
+| hold_traffic (mV, project row) | at most 100 | | | 65.3 | 28.7 | |
+| retention (words read wrong after 1 ms idle, project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| edges_write, edges_read (ns, project rows) | at least 0 | | 1.64, 3.02 | 0.71, 1.30 | | |
+| edges_settle (ns, write bitlines settled before the write wordline, project row) | at least 0 | | 0.77 | 0.35 | | |
+| pair_drive (mV, cross-coupled pair's gates below VDD/2 while the write wordline is high, project row) | at least 0 | | 509 | 560 | | |
+| pair_equalizer (ns, pair and equalizer on together, project row) | at most 0 | | 0 | 0 | | |
+| wordline_delay (ns, EN to WL into sixteen drawn cells, project row) | at most 0.5 | 0.24 | 0.37 | 0.19 | 0.29 | 0.21 |
+| wordline_skew, wordline_skew_fall (ps, WL to WLB, project rows) | at most 100 | 6.9, 5.6 | 38.0, 20.8 | 7.0, 16.4 | 9.5, 7.9 | 17.5, 22.7 |
 | clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-That run took 4821 s of wall time for `make check` on eight cores, and 20,522 s of ngspice time
-summed over 349 runs, above the budget of 30 minutes and 6,000 s (see `signoff/pending`). The clean
-clone of revision b7c37e9, whose circuits and benches take the same time points, printed the same
-figures in 3018 s and 12,998 s before the machine was restarted. The same patterns deck at tt took its
-8,732 time points and 46,141 Newton iterations in 1,515 s in the later run and in 1,232 s in the
-earlier one. Both ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose one
-open row is hold_dc at ss_cold. The planted faults (a latch p device at minimum length, a read
-wordline driver too narrow, a descending March element run upwards, and an open gate contact in the
-layout) were each caught. The datasheet (`doc/datasheet.rst`) gives the timing at each corner.
+That run took 1873 s of wall time for `make check` on eight cores, and 8,908 s of ngspice time
+summed over 361 runs, within the project's budget of 60 minutes and 12,000 s. patterns took 4,592 s
+of it at its five corners, traffic 948 s, function 649 s, write_2ns 461 s and read_disturb 448 s for
+their 300 mismatch runs. The specification's aim of 30 minutes is not met, and stands in
+`signoff/pending`, because patterns simulates the 49 cycles that read every word after its whole
+pattern is written on the whole extracted macro at five corners, and a whole-macro run holds 3.94 GB,
+so at most five run at once on the machine's 23 GB. On a machine with two cores, `make check` runs
+two macro jobs and one bitcell job at a time. From this run's ngspice time that is about 4,500 s of
+simulation and about 80 minutes in all, within CI's 120 minutes, but the two-core time is an
+estimate and has not been run. It ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the
+macro, whose one open row is hold_dc at ss_cold, recorded as out of reach. The planted faults (a
+latch p device at minimum length, a read wordline driver too narrow, a descending March element run
+upwards, and an open gate contact in the layout) were each caught. The datasheet
+(`doc/datasheet.rst`) gives the timing at each corner.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | whole macro at tt: each word written with its own value in two-port traffic, then read back; prints each read and the error count |
-| `make bist` | the March C- bench of the self-test controller on the clean and faulty models, and its reset test; prints failures and x_after_reset |
-| `make layout` | draws the bitcell and its 2 x 2 array in Magic (`layout/rcs_bitcell.tcl`) and writes their GDS to `build/gds/` |
-| `make check` | the test command: regenerates the typed-out netlists and decks and checks them against the committed ones, runs the project's tests, draws the bitcell, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints the ngspice time summed over every run (failing a run log that states none) and its own wall time |
+| `make bist` | the March C- bench of the self-test controller on the clean and faulty models, and its reset test; prints failures and x_after_reset, and exits with status 1 on a failure or an unknown output |
+| `make layout` | draws the bitcell and its 2 x 2 array in Magic (`layout/rcs_bitcell.tcl`), writes their GDS to `build/gds/`, and extracts the idle cell that the one-column benches load their lines with (`scripts/bitcell_load.py`, into `build/load/`) |
+| `make check` | the test command: regenerates the typed-out netlists and decks and checks them against the committed ones, runs the project's tests, draws the bitcell, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints the ngspice time summed over every run (failing a run log that states none) and its own wall time. It stops before `signoff run` when a build step or a test fails. The macro's configuration takes as many jobs as the memory holds whole-macro runs (3.94 GB each, measured on patterns at tt, with 2 GB kept back), and the bitcell's configuration runs beside it on the cores that are left, with its output in `build/check/` and printed after |
 
-`.ci/run` calls `make check`.
+`.ci/run` checks every tool and path that `make check` uses, installs from Debian those that Debian carries, stops with a message naming any that it cannot install, and then calls `make check`.
 
 ## Tools
 
@@ -98,9 +111,9 @@ stands in `signoff/pending`.
 |---|---|
 | `cells/` | the five leaf blocks, one subcircuit each (`row_decoder.spice` is typed out by `scripts/gen_row_decoder.py`), and the schematic of the bitcell's 2 x 2 array |
 | `layout/` | the Magic script that draws the bitcell and its array, and the script that plots the layout |
-| `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`) |
-| `benches/` | ngspice decks; function, patterns, supply, read_access, read_window, write_2ns, read_disturb and edges, and the held words of the traffic bench (`traffic_held.spice`), are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others are hand-written |
-| `scripts/` | the generators, the measurements that the strike, hold, traffic and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the runner of the self-test benches (`bist_bench.py`), the model's block simulations and agreement bench (`model_bench.py`), the reader of the flow's reports (`flow_figures.py`), the bitcell search (`search_bitcell.py`), the plots of the datasheet (`plot_datasheet.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
+| `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`), and one row of the row decoder for the one-column benches (`decoder_row.spice`, typed out by `scripts/gen_row_decoder.py`) |
+| `benches/` | ngspice decks; function, patterns, supply, read_access, read_window, write_2ns, read_disturb and edges, and the columns of the traffic bench (`traffic_column.spice`), are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others (traffic, hold, retention, leakage, decoder, periphery, control) are hand-written |
+| `scripts/` | the generators, the measurements that the strike, hold, traffic, retention and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the extraction of the idle cell (`bitcell_load.py`), the runner of the self-test benches (`bist_bench.py`), the model's block simulations and agreement bench (`model_bench.py`), the reader of the flow's reports (`flow_figures.py`), the bitcell search (`search_bitcell.py`), the plots of the datasheet (`plot_datasheet.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn bitcell (kind analog), the locked limits they include, and the pending list |
 | `rtl/` | the March C- self-test controller (hand-written SystemVerilog for sky130_fd_sc_hd) |
 | `flow/` | the script, settings and constraints that run the stock OpenROAD flow on the self-test controller |
