@@ -190,6 +190,8 @@ its lines held at the parked levels by kit buffers, has N1 forced with N2 at VDD
 N1 at VSS. The forced node is stepped away from its rail by 0.1 V until the current that the cell
 drives into it turns back, that step is halved four times, and the level is interpolated between its
 ends. The levels go into the .ic parameters by alterparam and a reset, which also restores VDD.
+The level cell and the search are one file, ``benches/level_search.spice``, which the strike,
+cell_strike, retention and leakage benches include ahead of their own control block.
 VDD of the bench is off during the search, because in the kit's HSPICE mode every point is a whole
 operating point, and at -40 C the strike deck reaches one only through ngspice's transient op. In
 that solution the current into N1 forced to 0 V was -0.28 nA at ss_cold, against +0.15 pA for the

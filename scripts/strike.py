@@ -66,108 +66,14 @@ def probes():
     return " ".join(f"v(x{cell}.{node})" for cell, _ in CELLS for node in NODES) + " v(vdd)"
 
 
+LEVEL_FILE = ROOT / "benches" / "level_search.spice"
+LEVEL_SEARCH = ".include $ROOT/benches/level_search.spice"
+
+
 def level_search():
-    """Control lines that find where the floating nodes of a cell holding 0 settle, by the hold bench's method."""
-    return LEVEL_SEARCH.strip("\n").split("\n")
-
-
-LEVEL = ["* level search: a cell holding 0 on its own supply and on the parked levels from kit buffers, its",
-         "* floating nodes forced",
-         "Vlevel_vdd level_vdd 0 {vdd}",
-         "Xsearch_low 0 0 0 level_vdd level_vdd search_low sky130_fd_sc_hd__buf_2",
-         "Xsearch_high search_low 0 0 level_vdd level_vdd search_high sky130_fd_sc_hd__inv_2",
-         "Xlevel search_low search_high search_low search_high search_low search_high level_vdd 0 rcs_bitcell",
-         "Vlevel_n1 xlevel.n1 0 0", "Vlevel_n2 level_vdd xlevel.n2 0",
-         ".nodeset v(xlevel.st)=0 v(xlevel.stb)={vdd}"]
-
-# Typed out into the strike decks and typed by hand into the leakage and retention decks.
-LEVEL_SEARCH = """
-* settled levels of the cell holding 0
-* Each floating node is forced with the other at its rail and stepped away from its rail by 0.1 V until
-* the current that the cell drives into it turns back. That step is halved four times, and the level is
-* interpolated between its ends, as the hold bench does between the points of its 0.01 V sweep.
-* Every point is a whole operating point in the kit's HSPICE mode. At -40 C the bench itself reaches one
-* only through ngspice's transient op, whose currents are off by nanoamperes, so VDD is off during the
-* search and only the level cell on its own supply is solved.
-alter @vdd[dc] = 0
-foreach node n1 n2
-  alter @vlevel_$node[dc] = 0
-  op
-  let current = i(vlevel_$node)
-  let supply = v(level_vdd)
-  let st_at = v(xlevel.st)
-  let stb_at = v(xlevel.stb)
-  set current = "$&current"
-  set supply = "$&supply"
-  set {$node}_st = "$&st_at"
-  set {$node}_stb = "$&stb_at"
-  destroy all
-  set low = 0
-  set low_current = $current
-  set high = -1
-  set found = -1
-  if $current le 0
-    set found = 0
-  else
-    repeat 16
-      let distance = $low + 0.1
-      set distance = "$&distance"
-      alter @vlevel_$node[dc] = $distance
-      op
-      let current = i(vlevel_$node)
-      set current = "$&current"
-      destroy all
-      if $current le 0
-        set high = $distance
-        set high_current = $current
-        break
-      end
-      set low = $distance
-      set low_current = $current
-    end
-    if $high ge 0
-      repeat 4
-        let distance = ($low + $high) / 2
-        set distance = "$&distance"
-        alter @vlevel_$node[dc] = $distance
-        op
-        let current = i(vlevel_$node)
-        set current = "$&current"
-        destroy all
-        if $current le 0
-          set high = $distance
-          set high_current = $current
-        else
-          set low = $distance
-          set low_current = $current
-        end
-      end
-      let found = $low + ($high - $low) * $low_current / ($low_current - $high_current)
-      set found = "$&found"
-    end
-  end
-  alter @vlevel_$node[dc] = 0
-  set {$node}_found = $found
-end
-let n1_level = $n1_found
-let n2_level = $supply - $n2_found
-if $n2_found lt 0
-  let n2_level = -1
-end
-set n1_settled = "$&n1_level"
-set n2_settled = "$&n2_level"
-echo "n1_level = $n1_settled" > settled_levels
-echo "n2_level = $n2_settled" >> settled_levels
-echo "n1_sweep_st = $n1_st" >> settled_levels
-echo "n1_sweep_stb = $n1_stb" >> settled_levels
-echo "n2_sweep_st = $n2_st" >> settled_levels
-echo "n2_sweep_stb = $n2_stb" >> settled_levels
-echo "settled_n1_v = $n1_settled"
-echo "settled_n2_v = $n2_settled"
-alterparam n1_level = $n1_settled
-alterparam n2_level = $n2_settled
-reset
-"""
+    """The control lines of the level search, for a test that stands its own circuit in for the level cell."""
+    text = LEVEL_FILE.read_text()
+    return text[text.index(".control\n") + len(".control\n"):text.index(".endc")].rstrip("\n").split("\n")
 
 # After the level search the stored states are held by .ic and checked before every strike.
 STRIKE_OPTIONS = ["* the level cell off for the strikes", "alter @vlevel_vdd[dc] = 0",
@@ -206,8 +112,8 @@ def second_strikes(charge, index, cell, stored, node):
 
 
 def control():
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=12"]
-    lines += level_search() + STRIKE_OPTIONS
+    lines = [LEVEL_SEARCH, ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=12"]
+    lines += STRIKE_OPTIONS
     for charge in CHARGES:
         for index, cell, stored, node in cases():
             lines += [f"alter @istrike{index}[m] = {charge}", f"tran 10p {FIRST_STOP} 0 {FIRST_STOP / 100}",
@@ -275,7 +181,7 @@ def cell_bench():
 def deck(bench):
     title, body = bench
     lines = [title, ".param n1_level=0 n2_level={vdd}", "", "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
-    lines += body + [""] + LEVEL + [""]
+    lines += body + [""]
     held = [("zero", "0 0 {vdd} {vdd}"), ("one", "{vdd} {vdd} 0 0"), ("settled", "0 {n1_level} {vdd} {n2_level}")]
     lines += ["* stored states held through the operating point, the settled cell at the levels found"]
     for cell, values in held:

@@ -462,9 +462,11 @@ class LevelSearch(unittest.TestCase):
         text = run_in_folder(self.deck().replace("Vlevel_n2 level_vdd xlevel.n2 0\n", ""), "settled_levels")
         self.assertIn("n2_level = -1", text)
 
-    def test_hand_written_decks_carry_the_same_search(self):
-        for deck in ("leakage.sp", "retention.sp"):
-            self.assertIn(strike.LEVEL_SEARCH.strip("\n"), (ROOT / "benches" / deck).read_text())
+    def test_every_bench_includes_the_one_search(self):
+        for deck in ("leakage.sp", "retention.sp", "strike.sp", "cell_strike.sp"):
+            text = (ROOT / "benches" / deck).read_text()
+            self.assertIn(strike.LEVEL_SEARCH + "\n.control\n", text)
+            self.assertNotIn("foreach node n1 n2", text)
 
 
 if __name__ == "__main__":

@@ -112,7 +112,7 @@ stands in `signoff/pending`.
 | `cells/` | the five leaf blocks, one subcircuit each (`row_decoder.spice` is typed out by `scripts/gen_row_decoder.py`), and the schematic of the bitcell's 2 x 2 array |
 | `layout/` | the Magic script that draws the bitcell and its array, and the script that plots the layout |
 | `macro/` | clock and control logic from kit cells (hand-written), the column and the top level (typed out by `scripts/gen_macro.py`), and one row of the row decoder for the one-column benches (`decoder_row.spice`, typed out by `scripts/gen_row_decoder.py`) |
-| `benches/` | ngspice decks; function, patterns, supply, read_access, read_window, write_2ns, read_disturb and edges, and the columns of the traffic bench (`traffic_column.spice`), are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others (traffic, hold, retention, leakage, decoder, periphery, control) are hand-written |
+| `benches/` | ngspice decks; function, patterns, supply, read_access, read_window, write_2ns, read_disturb and edges, and the columns of the traffic bench (`traffic_column.spice`), are typed out by `scripts/gen_benches.py`, strike and cell_strike by `scripts/strike.py`; the others (traffic, hold, retention, leakage, decoder, periphery, control), and the search for the settled levels of a cell holding 0 that strike, cell_strike, retention and leakage include (`level_search.spice`), are hand-written |
 | `scripts/` | the generators, the measurements that the strike, hold, traffic, retention and leakage benches run after ngspice (`strike.py`, `cell_measure.py`), the extraction of the idle cell (`bitcell_load.py`), the runner of the self-test benches (`bist_bench.py`), the model's block simulations and agreement bench (`model_bench.py`), the reader of the flow's reports (`flow_figures.py`), the bitcell search (`search_bitcell.py`), the plots of the datasheet (`plot_datasheet.py`), the ngspice time summary, and the extra corners of the crossing runs (`crossings.toml`) |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn bitcell (kind analog), the locked limits they include, and the pending list |
 | `rtl/` | the March C- self-test controller (hand-written SystemVerilog for sky130_fd_sc_hd) |
