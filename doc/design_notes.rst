@@ -989,7 +989,11 @@ macro jobs and three bitcell jobs. By bench: patterns 4,592 s, traffic 948 s, fu
 write_2ns 461 s, read_disturb 448 s, control 379 s, read_access 316 s, supply 293 s, strike 288 s,
 periphery 122 s, model 119 s, decoder 115 s, edges 80 s, cell_strike 62 s, hold 19 s, retention 12 s
 and leakage 3 s. The planted faults took 63 s in place of about 600 s. At the speed of this run the
-two-core estimate above becomes 8,908 / 2 + 500 = 4,950 s, about 83 minutes.
+two-core estimate above becomes 8,908 / 2 + 500 = 4,950 s, about 83 minutes. A clean clone of
+revision b9385ac, with the same circuits and benches, run by ``.ci/run`` on two cores of the same
+machine (``taskset -c 0,1``, so that ``nproc`` gives 2 and make check takes two macro jobs and one
+bitcell job), took 4685 s of wall time and 9,178 s of ngspice time, and printed the same figure in
+every row.
 
 Device bypass and the read_disturb end time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

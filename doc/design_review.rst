@@ -257,7 +257,7 @@ blocks.
      - make check took 3,046 to 4,821 s on eight cores and 12,735 to 20,522 s of ngspice time, so two cores would not finish within CI's 120 minutes.
      - medium
      - write_2ns, read_disturb and traffic hold idle cells (the drawn cell's access devices and wire) in place of whole columns and decoders. The planted wordline driver fault is caught by the decoder bench's row wordline_delay at every corner, in about 11 s a run. The job cap is taken from the memory of one whole-macro run (3.94 GB), and the bitcell's configuration runs beside the macro's on the cores left. The 30-minute aim is not met while patterns simulates 49 cycles of the whole macro at five corners.
-     - make check of revision c59f120: 1873 s of wall time and 8,908 s of ngspice time over 361 runs, on eight cores. The ledger is in the design notes (Run time).
+     - make check of revision c59f120: 1873 s of wall time and 8,908 s of ngspice time over 361 runs, on eight cores. On two cores (``taskset -c 0,1``, revision b9385ac): 4685 s and 9,178 s. The ledger is in the design notes (Run time).
 
 Crossings
 ---------

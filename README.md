@@ -74,11 +74,12 @@ of it at its five corners, traffic 948 s, function 649 s, write_2ns 461 s and re
 their 300 mismatch runs. The specification's aim of 30 minutes is not met, and stands in
 `signoff/pending`, because patterns simulates the 49 cycles that read every word after its whole
 pattern is written on the whole extracted macro at five corners, and a whole-macro run holds 3.94 GB,
-so at most five run at once on the machine's 23 GB. On a machine with two cores, `make check` runs
-two macro jobs and one bitcell job at a time. From this run's ngspice time that is about 4,500 s of
-simulation and about 80 minutes in all, within CI's 120 minutes, but the two-core time is an
-estimate and has not been run. It ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the
-macro, whose one open row is hold_dc at ss_cold, recorded as out of reach. The planted faults (a
+so at most five run at once on the machine's 23 GB. On two cores `make check` runs two macro jobs and
+one bitcell job at a time. A clean clone of revision b9385ac, whose circuits and benches are those of
+c59f120, run with `.ci/run` held to two cores of the same machine (`taskset -c 0,1`), took 4685 s
+(78 minutes) of wall time and 9,178 s of ngspice time, within CI's 120 minutes, and printed the same
+figure in every row. Both runs ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro,
+whose one open row is hold_dc at ss_cold, recorded as out of reach in the run of b9385ac. The planted faults (a
 latch p device at minimum length, a read wordline driver too narrow, a descending March element run
 upwards, and an open gate contact in the layout) were each caught. The datasheet
 (`doc/datasheet.rst`) gives the timing at each corner.
