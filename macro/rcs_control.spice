@@ -39,6 +39,7 @@ Xdelay14 delay13 VSS VSS VDD VDD park sky130_fd_sc_hd__clkdlybuf4s50_1
 * latch gate and precharge
 Xopen CLK clkd VSS VSS VDD VDD openb sky130_fd_sc_hd__nand2_2
 Xgate openb VSS VSS VDD VDD gate sky130_fd_sc_hd__clkinv_4 $ 26 latch gates
+Cgate_wire gate VSS 46f $ 228 um of wire at 0.2 fF/um, 16 data latches at the column pitch and 10 beside the decoders
 Xprecharge_nand CLK clkd VSS VSS VDD VDD precharge_bar sky130_fd_sc_hd__nand2_2
 Xprecharge_drive precharge_bar VSS VSS VDD VDD PCHB sky130_fd_sc_hd__buf_8 $ 48 fF of precharge gates plus wire, edges under 0.3 ns at ss
 

@@ -5,6 +5,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORDS = 16
 BITS = 16
+PITCH_X = 10.815
+PITCH_Y = 8.38
+STUB = 10.0
+WIRE_FF_PER_UM = 0.2
 
 
 def bus(name, count):
@@ -51,6 +55,18 @@ def macro():
     for bit in range(BITS):
         lines.append(f"Xcolumn{bit} {wwl} {wwlb} {rwl} PCHB DL{bit} WEN EQE SO{bit} VDD VSS rcs_column")
         lines.append(f"Xlatch{bit} SO{bit} OLG VSS VSS VDD VDD Q{bit} sky130_fd_sc_hd__dlxtp_1")
+    lines += ["", "* estimated wire at 0.2 fF/um, control and decoders at the left of the array"]
+    row = round((WORDS * PITCH_X + STUB) * WIRE_FF_PER_UM)
+    column = round((WORDS * PITCH_Y + STUB) * WIRE_FF_PER_UM)
+    for net in ("PCHB", "WEN", "EQE", "OLG"):
+        lines.append(f"Cwire_{net.lower()} {net} VSS {row}f $ across 16 columns of {PITCH_X} um and {STUB} um to the control")
+    for net in ("EN_W", "EN_R"):
+        lines.append(f"Cwire_{net.lower()} {net} VSS {column}f $ along 16 rows of {PITCH_Y} um and {STUB} um to the control")
+    short = round(STUB * WIRE_FF_PER_UM)
+    for net in [f"WAL{bit}" for bit in range(4)] + [f"RAL{bit}" for bit in range(4)]:
+        lines.append(f"Cwire_{net.lower()} {net} VSS {short}f $ {STUB} um to the predecoder")
+    for bit in range(BITS):
+        lines.append(f"Cwire_dl{bit} DL{bit} VSS {short}f $ {STUB} um from the data latch under its column")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -58,10 +58,30 @@ class Streams(unittest.TestCase):
             self.assertIn(f"checkerboard word {word}", deck)
         self.assertEqual(deck.count("wrong bits"), 32)
 
-    def test_supply_measures_eight_cycles(self):
+    def test_supply_measures_eight_cycles_of_each_pattern(self):
         deck = gen_benches.supply_bench()
-        self.assertIn("from=80.0n to=240.0n", deck)
-        self.assertIn("/ 160.0e-9", deck)
+        self.assertIn("meas tran idd_ua_charge integ i(vdd) from=40.0n to=200.0n", deck)
+        self.assertIn("meas tran idd_flip_ua_charge integ i(vdd) from=200.0n to=360.0n", deck)
+        self.assertIn("let idd_ua = -idd_ua_charge / 160.0e-9 * 1e6", deck)
+        self.assertIn(".tran 0.2n 360.0n", deck)
+
+    def test_supply_inputs_a_cycle_does_not_use_are_low(self):
+        deck = gen_benches.supply_bench()
+        d0 = re.search(r"^Vd0 d0_in 0 PWL\((.*)\)$", deck, re.M).group(1)
+        ra0 = re.search(r"^Vra0 ra0_in 0 PWL\((.*)\)$", deck, re.M).group(1)
+        wa1 = re.search(r"^Vwa1 wa1_in 0 PWL\((.*)\)$", deck, re.M).group(1)
+        self.assertEqual(len(re.findall(r"n \{vdd\}", d0)), 18)
+        self.assertTrue(d0.startswith("0.000n {vdd} 23.000n {vdd} 23.100n 0 43.000n 0 43.100n {vdd}"))
+        self.assertTrue(ra0.startswith("0.000n 0 23.000n 0 23.100n {vdd} 43.000n {vdd} 43.100n 0"))
+        self.assertTrue(wa1.startswith("0.000n {vdd} 23.000n {vdd} 23.100n 0"))
+
+    def test_supply_starts_every_cell_at_zero_and_checks_it(self):
+        deck = gen_benches.supply_bench()
+        cells = re.findall(r"^\.ic v\((\S+)\.st\)=0 ", deck, re.M)
+        self.assertEqual(len(cells), 256)
+        self.assertEqual(deck.count("let lost_states = lost_states +"), 256)
+        control = deck[deck.index(".control"):]
+        self.assertLess(control.index('echo "lost_states'), control.index('echo "idd_ua ='))
 
 
 class HeldStates(unittest.TestCase):

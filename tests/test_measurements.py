@@ -68,12 +68,12 @@ class ReadChecks(unittest.TestCase):
 
 
 class SupplyCurrent(unittest.TestCase):
-    def deck(self, current_ua, outside_ua):
+    def deck(self, current_ua, outside_ua, lost=0):
         lines = ["supply case", "Vdd vdd 0 1.8",
                  f"Idd vdd 0 PWL(0 {outside_ua}u 79.9n {outside_ua}u 80n {current_ua}u 240n {current_ua}u "
                  f"240.1n {outside_ua}u)", ".tran 0.2n 260n"]
-        lines += gen_benches.supply_measure(80.0, 240.0)
-        return "\n".join(lines + [".end"]) + "\n"
+        measure = gen_benches.supply_level() + [f"let lost_states = {lost}"] + gen_benches.supply_measure("idd_ua", 80.0, 240.0)
+        return "\n".join(lines + gen_benches.control(measure)) + "\n"
 
     def test_known_average(self):
         figures, _ = run_deck(self.deck(100, 900))
@@ -90,8 +90,12 @@ class SupplyCurrent(unittest.TestCase):
 
     def test_missing_source_fails(self):
         lines = ["supply case", "Vother vother 0 1.8", "R1 vother 0 1k", ".tran 0.2n 260n"]
-        lines += gen_benches.supply_measure(80.0, 240.0)
-        figures, output = run_deck("\n".join(lines + [".end"]) + "\n")
+        measure = gen_benches.supply_level() + ["let lost_states = 0"] + gen_benches.supply_measure("idd_ua", 80.0, 240.0)
+        figures, output = run_deck("\n".join(lines + gen_benches.control(measure)) + "\n")
+        self.assertNotIn("idd_ua", figures)
+
+    def test_lost_state_gives_no_figure(self):
+        figures, _ = run_deck(self.deck(100, 0, lost=1))
         self.assertNotIn("idd_ua", figures)
 
 
