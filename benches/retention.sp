@@ -23,7 +23,9 @@ Xcol low low low low low low low low low low low low low low low low
 + high high high high high high high high high high high high high high high high
 + rwl0 rwl1 low low low low low low low low low low low low low low
 + pchb low low low so vdd 0 rcs_column
-Xlatch so high 0 0 vdrv vdrv q sky130_fd_sc_hd__dlxtp_1
+* SO drives a kit inverter in place of the output latch. The drawn latch's feedback stack nodes float
+* with their junctions, and at -40 C with this gmin ngspice then finds no operating point at all.
+Xload so 0 0 vdrv vdrv so_bar sky130_fd_sc_hd__inv_1
 
 * stored states held through the operating point, word 0 at the levels found
 .ic v(xcol.xcell0.st)=0 v(xcol.xcell0.n1)={n1_level} v(xcol.xcell0.stb)={vdd} v(xcol.xcell0.n2)={n2_level}

@@ -272,8 +272,12 @@ Electrical characteristics
      - -40 to 125 C
      -
    * - supply current
-     - tt, 1.80 V, 27 C, 50 MHz, write of all ones and read of all ones alternating
-     - 233.9 uA (limit 250 uA)
+     - tt, 1.80 V, 27 C, 50 MHz, from an array holding zeros: all ones written to word 3 and word 3 read in alternate cycles, D and WA at 0 in the reads and RA at 0 in the writes, every input changing 3 ns after CLK rise through a sky130_fd_sc_hd__buf_2, each Q driving one sky130_fd_sc_hd__dfxtp_1 input, averaged over cycles 2 to 9
+     - 321.1 uA (limit 250 uA, not met)
+     - check
+   * - supply current, writes of ones into words of zeros
+     - as above, in cycles 10 to 17, where each write turns one of words 4 to 7 from zeros into ones and the next cycle reads it
+     - 388.7 uA
      - check
    * - leakage per bit, holding 0
      - ff_hot (ff, 1.98 V, 125 C)

@@ -1799,6 +1799,117 @@ Rows run with the new driver
 read_disturb ran at two of its five corners. Its other corners, and every row not in the table,
 are left to the CI run.
 
+Moving inputs and kit cells from their layouts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply bench of revision 8321ae2 changed only WE and RE. D, WA and RA stayed where the first
+cycles left them, so 24 of the 26 input latches, the predecoders and the write drivers' data inputs
+never switched, and every write rewrote the data that its word already held. Every macro bench also
+took the kit cells from the kit's plain netlists, which have no junction areas and none of the
+cells' own wiring, and the top level carried no wire on the control's nets.
+
+The bench now writes all ones to word 3 and reads word 3 in alternate cycles, with D and WA at 0 in
+the reads and RA at 0 in the writes, from an array whose every cell starts at 0 and is checked at
+9 ns. It prints idd_ua over cycles 2 to 9 and idd_flip_ua over eight more cycles in which each write
+turns a word of zeros into ones and the next cycle reads that word. Every kit cell of the macro's
+configuration is simulated from the kit's own layout, extracted with capacitance by signoff. The top
+level carries 37 fF of wire on PCHB, WEN, EQE and OLG, 29 fF on EN_R and EN_W and 2 fF on each
+latched address and data net, and the control carries 46 fF on its latch gate (0.2 fF/um, the
+drawn pitch, the data latches under their columns and the control and decoders at the left of the
+array).
+
+On revision 74f8176, which brought this bench and changed no circuit, ``signoff sim supply --corner
+tt`` printed idd_ua = 321.1 uA against the limit of 250 uA, and idd_flip_ua = 388.7 uA (620 s of
+ngspice time). The split below is from a copy of that run's deck with a zero-volt source in the VDD
+of each group, in plain ngspice with signoff's start-up file, which printed 321.5 uA.
+
+.. list-table:: Supply current at tt by block, revision 74f8176, the datasheet's pattern (uA)
+   :header-rows: 1
+
+   * - Block
+     - Current
+   * - write drivers
+     - 114.3
+   * - control, 26 input latches
+     - 42.0
+   * - control, delay cells
+     - 26.7
+   * - control, latch gate, precharge driver and CLK inverter
+     - 22.3
+   * - control, enable drivers and other gates
+     - 30.0
+   * - precharge
+     - 37.2
+   * - output latches
+     - 18.7
+   * - write decoder
+     - 11.9
+   * - read decoder
+     - 7.9
+   * - sense
+     - 10.9
+   * - array
+     - -0.3
+
+A lighter copy of the same deck, in which word 3 is the only drawn cell of each column and the
+other words are lumped wordline and bitline capacitance, printed 320.1 uA with a source for each
+instance of the control. An input latch whose data toggles every cycle draws 1.75 uA, and one whose
+data is still 0.74 uA for its clock alone. The latch gate driver draws 9.7 uA, the EQE driver
+9.0 uA and the PCHB driver 8.2 uA. In the write drivers XMPL and XMPR, which charge the lines, carry
+about 77 uA, against 67 uA for one line charge of 93 fF from the middle level to VDD per column per
+write.
+
+Opening the data and write address latches only while WE is high, and the read address latches
+only while RE is high, was tried on that lighter copy and does not save charge. With the inputs
+changing 1 ns before CLK fall, WE and D fall together in a read after a write, and DL0 fell to
+0.03 V while the gated latch gate was still at 0.34 V. The gated latches also still open at CLKD
+rise, because WE is still high from the write. The copy's operating point was reached only by
+source stepping. It was not run on the bench.
+
+.. list-table:: Attempts at 250 uA (``signoff sim supply --corner tt`` on copies of revision 74f8176)
+   :header-rows: 1
+
+   * - Attempt
+     - idd_ua
+     - idd_flip_ua
+     - Result
+   * - precharge only in the high phase after a read, from a latch that holds the latched read enable through the high phase and a nand3 on the precharge driver
+     - 316.8
+     - 383.4
+     - not kept
+   * - every write driver device at two thirds of its width, 0.42 um at least
+     - 309.6
+     - 377.8
+     - not kept; write_2ns still leaves no cell unwritten at ss_cold, ff_hot and sf_hot in 30 samples, but write_ns at ss_cold is 1.705 to 1.858 ns against 1.557 to 1.704 ns with the full driver
+   * - both, with four delay cells to CLKD, a buf_4 on PCHB, an or2_2 on EQE and inv_2 for OLG and the CLK inverter
+     - 301.8
+     - 371.2
+     - not kept
+
+The row is out of reach with this architecture. In the datasheet's pattern, one write and one read
+of all ones every 40 ns, the lines of the write drivers (77 uA through XMPL and XMPR), the read
+bitlines (37.2 uA) and the 42 kit latches (60.7 uA) take about 175 uA whatever the control does. At
+revision 74f8176 the rest is 146 uA: the control's clock, delay cells and enables 79 uA, the logic
+of the write drivers about 37 uA, the decoders 19.8 uA and the sense 10.9 uA. The three attempts
+cut 4.4 to 19.3 uA of it, and 250 uA would need 71 uA. Half of the output latches'
+share is Q falling and rising again in each read of 1 after a read of 1, because the latch opens
+while the sense still shows the precharged bitline. None of the three changes is kept, because the
+row stays missed with each of them. The second takes about half of the write margin at ss_cold that
+the 2 ns pulse leaves, and the first and third move the precharge and write timing that the edges,
+control and model benches measure, for 4.4 to 8 uA. supply_current stands in ``signoff/pending``.
+
+With the kit cells from their layouts, the retention bench at ss_cold found no operating point
+(gmin stepping, source stepping and the transient op all ran, and the transient op lost word 1's
+stored 1). The drawn sky130_fd_sc_hd__dlxtp_1 that loaded SO has feedback stack nodes that float
+with their junctions while the latch is open or closed, and one such latch alone at ss, -40 C and
+gmin 1e-21 failed dynamic gmin stepping, where the kit's plain netlist of it converged directly. SO
+now drives a sky130_fd_sc_hd__inv_1 (1.65 um of gate against the latch's 1.06 um), and the bench
+reaches its operating point by dynamic gmin stepping with word 0 at its settled levels (N1 0.549 V,
+N2 0.743 V) and reads no word wrong (``signoff sim retention --corner ss_cold``). The model bench now
+takes the kit cells from the same netlist as the other benches, in place of the kit's plain
+netlists, and read access at tt is 2.525 ns on transistors against 2.32 ns in the model (8.13 %,
+``signoff sim model --corner tt``).
+
 hold_traffic with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

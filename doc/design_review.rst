@@ -158,7 +158,7 @@ are from the schematic unless they say otherwise, and name their run.
      - Supply current was 239.3 uA at tt, 4 % under the limit, before the drawn cell.
      - medium
      - Park is restarted by the latch gate, so WEN no longer pulses after every write and the write bitlines swing once a write. With the drawn cell, each write driver that holds a one joins its two lines for one delay cell before it drives them and again before it parks them, so each line charges from the middle level. Attempts and the split by block are in the design notes.
-     - supply: 237.3 uA at tt with the drawn cell in every column (clean-clone ``make check`` of revision a178a93, schematic blocks with the extracted cell), against 264.4 uA before. The 225 uA with the drawn cell is not met after three attempts and stands in ``signoff/pending``.
+     - supply: see Supply in Later findings.
    * - P1
      - A floating node whose access device was of the type of its lone latch device could not be written.
      - critical
@@ -217,7 +217,7 @@ blocks.
      - The supply budget left 12.7 uA of headroom, and the pair was allowed 4 uA (about 10 fC per column per write).
      - major
      - The pair takes 6.3 fC per column per write of one at tt, about 2.5 uA (driver supply on copies of the edges deck, 386.2 fC with the pair and 379.9 fC without). The equalizer gate's stack went from 0.84 to 0.42 um. At ss_cold the pair makes the write 11 ps faster.
-     - supply_current: 233.9 uA at tt against 237.3 uA at revision 8f8b9e9. The aim of 225 uA stays in ``signoff/pending``.
+     - supply_current: see Supply in Later findings.
    * - F2
      - Three stack nodes of the parked driver floated between off devices, so they carried no junction, and with junctions the hold sweeps at -40 C stopped converging.
      - major
@@ -258,6 +258,24 @@ blocks.
      - medium
      - write_2ns, read_disturb and traffic hold idle cells (the drawn cell's access devices and wire) in place of whole columns and decoders. The planted wordline driver fault is caught by the decoder bench's row wordline_delay at every corner, in about 11 s a run. The job cap is taken from the memory of one whole-macro run (3.94 GB), and the bitcell's configuration runs beside the macro's on the cores left. The 30-minute aim is not met while patterns simulates 49 cycles of the whole macro at five corners.
      - make check of revision c59f120: 1873 s of wall time and 8,908 s of ngspice time over 361 runs, on eight cores. On two cores (``taskset -c 0,1``, revision b9385ac): 4685 s and 9,178 s. The ledger is in the design notes (Run time).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last figure
+   * - Supply
+     - The supply bench held D, WA and RA and took plain kit netlists. With them moving and kit cells extracted it drew 321.1 uA.
+     - high
+     - Out of reach after three attempts (design notes).
+     - supply_current, in ``signoff/pending``.
 
 Crossings
 ---------

@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 ACCESS_DECK = ROOT / "benches" / "read_access.sp"
 MODEL = ROOT / "model" / "rcs_sram16x16.sv"
 ACCESS_BENCH = ROOT / "benches" / "model_access_tb.sv"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 PERIOD = 20.0
 EDGE = 0.1
@@ -99,9 +98,8 @@ def ngspice(folder, name, text):
 
 
 def preamble(title):
-    kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
     return [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {kit}", "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}",
+            "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}",
             "Vlow low_in 0 0", "Xlow low_in 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2",
             "Xhigh low 0 0 vdrv vdrv high sky130_fd_sc_hd__inv_2"]
 
@@ -252,10 +250,9 @@ def column_run(folder, name, enable_at, pchb_at):
 
 
 def access_deck(deck_text):
-    """The read_access deck as signoff runs it, with the run's header and netlist, the kit's cells and the times
-    of the address, CLK fall and Q echoed."""
+    """The read_access deck as signoff runs it, with the run's header and netlist and the times of the address,
+    CLK fall and Q echoed."""
     lines = deck_text.splitlines()
-    kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
     body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
     saved = [index for index, line in enumerate(body) if line.startswith(".save ")]
     ends = [index for index, line in enumerate(body) if line.strip() == "rusage all"]
@@ -265,8 +262,7 @@ def access_deck(deck_text):
     times = clock_fall("clk_fall", ACCESS_FALL_NS)
     times += ['echo "clk_fall = $&clk_fall"', 'echo "address_at = $&address"', 'echo "q_at = $&q_rise"']
     body[ends[0]:ends[0]] = times
-    head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {kit}"]
+    head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     return "\n".join(head + body) + "\n"
 
 
