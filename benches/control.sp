@@ -2,7 +2,7 @@ rcs_control clock and control logic over write, read, read-and-write and a stopp
 .include $ROOT/macro/rcs_control.spice
 
 .param tr=0.1n
-.param su_rise=0.6n su_fall=0.45n su_step=0.06n
+.param rise_lead=0.2n fall_lead=0 su_step=0.04n
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -37,23 +37,24 @@ Xdrv_wa1 wa1_src 0 0 vdrv vdrv wa1 sky130_fd_sc_hd__buf_2
 Xdrv_wa2 wa2_src 0 0 vdrv vdrv wa2 sky130_fd_sc_hd__buf_2
 Xdrv_wa3 wa3_src 0 0 vdrv vdrv wa3 sky130_fd_sc_hd__buf_2
 
-* data, bit k one step later, rising before the clock fall at 35 ns and falling before the one at 115 ns
-Vd0 d0_src 0 pwl(0 0 {35n-su_rise} 0 {35n-su_rise+tr} {vdd} {115n-su_fall} {vdd} {115n-su_fall+tr} 0)
-Vd1 d1_src 0 pwl(0 0 {35n-su_rise+1*su_step} 0 {35n-su_rise+1*su_step+tr} {vdd} {115n-su_fall+1*su_step} {vdd} {115n-su_fall+1*su_step+tr} 0)
-Vd2 d2_src 0 pwl(0 0 {35n-su_rise+2*su_step} 0 {35n-su_rise+2*su_step+tr} {vdd} {115n-su_fall+2*su_step} {vdd} {115n-su_fall+2*su_step+tr} 0)
-Vd3 d3_src 0 pwl(0 0 {35n-su_rise+3*su_step} 0 {35n-su_rise+3*su_step+tr} {vdd} {115n-su_fall+3*su_step} {vdd} {115n-su_fall+3*su_step+tr} 0)
-Vd4 d4_src 0 pwl(0 0 {35n-su_rise+4*su_step} 0 {35n-su_rise+4*su_step+tr} {vdd} {115n-su_fall+4*su_step} {vdd} {115n-su_fall+4*su_step+tr} 0)
-Vd5 d5_src 0 pwl(0 0 {35n-su_rise+5*su_step} 0 {35n-su_rise+5*su_step+tr} {vdd} {115n-su_fall+5*su_step} {vdd} {115n-su_fall+5*su_step+tr} 0)
-Vd6 d6_src 0 pwl(0 0 {35n-su_rise+6*su_step} 0 {35n-su_rise+6*su_step+tr} {vdd} {115n-su_fall+6*su_step} {vdd} {115n-su_fall+6*su_step+tr} 0)
-Vd7 d7_src 0 pwl(0 0 {35n-su_rise+7*su_step} 0 {35n-su_rise+7*su_step+tr} {vdd} {115n-su_fall+7*su_step} {vdd} {115n-su_fall+7*su_step+tr} 0)
-Vd8 d8_src 0 pwl(0 0 {35n-su_rise+8*su_step} 0 {35n-su_rise+8*su_step+tr} {vdd} {115n-su_fall+8*su_step} {vdd} {115n-su_fall+8*su_step+tr} 0)
-Vd9 d9_src 0 pwl(0 0 {35n-su_rise+9*su_step} 0 {35n-su_rise+9*su_step+tr} {vdd} {115n-su_fall+9*su_step} {vdd} {115n-su_fall+9*su_step+tr} 0)
-Vd10 d10_src 0 pwl(0 0 {35n-su_rise+10*su_step} 0 {35n-su_rise+10*su_step+tr} {vdd} {115n-su_fall+10*su_step} {vdd} {115n-su_fall+10*su_step+tr} 0)
-Vd11 d11_src 0 pwl(0 0 {35n-su_rise+11*su_step} 0 {35n-su_rise+11*su_step+tr} {vdd} {115n-su_fall+11*su_step} {vdd} {115n-su_fall+11*su_step+tr} 0)
-Vd12 d12_src 0 pwl(0 0 {35n-su_rise+12*su_step} 0 {35n-su_rise+12*su_step+tr} {vdd} {115n-su_fall+12*su_step} {vdd} {115n-su_fall+12*su_step+tr} 0)
-Vd13 d13_src 0 pwl(0 0 {35n-su_rise+13*su_step} 0 {35n-su_rise+13*su_step+tr} {vdd} {115n-su_fall+13*su_step} {vdd} {115n-su_fall+13*su_step+tr} 0)
-Vd14 d14_src 0 pwl(0 0 {35n-su_rise+14*su_step} 0 {35n-su_rise+14*su_step+tr} {vdd} {115n-su_fall+14*su_step} {vdd} {115n-su_fall+14*su_step+tr} 0)
-Vd15 d15_src 0 pwl(0 0 {35n-su_rise+15*su_step} 0 {35n-su_rise+15*su_step+tr} {vdd} {115n-su_fall+15*su_step} {vdd} {115n-su_fall+15*su_step+tr} 0)
+* data, bit k one step later, rising around the clock fall at 35 ns and falling around the one at 115 ns,
+* where the latch takes a falling input for longer
+Vd0 d0_src 0 pwl(0 0 {35n-rise_lead} 0 {35n-rise_lead+tr} {vdd} {115n-fall_lead} {vdd} {115n-fall_lead+tr} 0)
+Vd1 d1_src 0 pwl(0 0 {35n-rise_lead+1*su_step} 0 {35n-rise_lead+1*su_step+tr} {vdd} {115n-fall_lead+1*su_step} {vdd} {115n-fall_lead+1*su_step+tr} 0)
+Vd2 d2_src 0 pwl(0 0 {35n-rise_lead+2*su_step} 0 {35n-rise_lead+2*su_step+tr} {vdd} {115n-fall_lead+2*su_step} {vdd} {115n-fall_lead+2*su_step+tr} 0)
+Vd3 d3_src 0 pwl(0 0 {35n-rise_lead+3*su_step} 0 {35n-rise_lead+3*su_step+tr} {vdd} {115n-fall_lead+3*su_step} {vdd} {115n-fall_lead+3*su_step+tr} 0)
+Vd4 d4_src 0 pwl(0 0 {35n-rise_lead+4*su_step} 0 {35n-rise_lead+4*su_step+tr} {vdd} {115n-fall_lead+4*su_step} {vdd} {115n-fall_lead+4*su_step+tr} 0)
+Vd5 d5_src 0 pwl(0 0 {35n-rise_lead+5*su_step} 0 {35n-rise_lead+5*su_step+tr} {vdd} {115n-fall_lead+5*su_step} {vdd} {115n-fall_lead+5*su_step+tr} 0)
+Vd6 d6_src 0 pwl(0 0 {35n-rise_lead+6*su_step} 0 {35n-rise_lead+6*su_step+tr} {vdd} {115n-fall_lead+6*su_step} {vdd} {115n-fall_lead+6*su_step+tr} 0)
+Vd7 d7_src 0 pwl(0 0 {35n-rise_lead+7*su_step} 0 {35n-rise_lead+7*su_step+tr} {vdd} {115n-fall_lead+7*su_step} {vdd} {115n-fall_lead+7*su_step+tr} 0)
+Vd8 d8_src 0 pwl(0 0 {35n-rise_lead+8*su_step} 0 {35n-rise_lead+8*su_step+tr} {vdd} {115n-fall_lead+8*su_step} {vdd} {115n-fall_lead+8*su_step+tr} 0)
+Vd9 d9_src 0 pwl(0 0 {35n-rise_lead+9*su_step} 0 {35n-rise_lead+9*su_step+tr} {vdd} {115n-fall_lead+9*su_step} {vdd} {115n-fall_lead+9*su_step+tr} 0)
+Vd10 d10_src 0 pwl(0 0 {35n-rise_lead+10*su_step} 0 {35n-rise_lead+10*su_step+tr} {vdd} {115n-fall_lead+10*su_step} {vdd} {115n-fall_lead+10*su_step+tr} 0)
+Vd11 d11_src 0 pwl(0 0 {35n-rise_lead+11*su_step} 0 {35n-rise_lead+11*su_step+tr} {vdd} {115n-fall_lead+11*su_step} {vdd} {115n-fall_lead+11*su_step+tr} 0)
+Vd12 d12_src 0 pwl(0 0 {35n-rise_lead+12*su_step} 0 {35n-rise_lead+12*su_step+tr} {vdd} {115n-fall_lead+12*su_step} {vdd} {115n-fall_lead+12*su_step+tr} 0)
+Vd13 d13_src 0 pwl(0 0 {35n-rise_lead+13*su_step} 0 {35n-rise_lead+13*su_step+tr} {vdd} {115n-fall_lead+13*su_step} {vdd} {115n-fall_lead+13*su_step+tr} 0)
+Vd14 d14_src 0 pwl(0 0 {35n-rise_lead+14*su_step} 0 {35n-rise_lead+14*su_step+tr} {vdd} {115n-fall_lead+14*su_step} {vdd} {115n-fall_lead+14*su_step+tr} 0)
+Vd15 d15_src 0 pwl(0 0 {35n-rise_lead+15*su_step} 0 {35n-rise_lead+15*su_step+tr} {vdd} {115n-fall_lead+15*su_step} {vdd} {115n-fall_lead+15*su_step+tr} 0)
 Xdrv_d0 d0_src 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
 Xdrv_d1 d1_src 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_2
 Xdrv_d2 d2_src 0 0 vdrv vdrv d2 sky130_fd_sc_hd__buf_2
@@ -77,43 +78,42 @@ Xdut clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
 + en_r en_w wen eqe pchb olg vdd 0 rcs_control
 
-* decoder enables, 16 nand3 inputs each and 80 um of wire at 0.2 fF/um
-Xread_load0 en_r vdd vdd 0 0 vdd vdd read_nand0 sky130_fd_sc_hd__nand3_1
-Xread_load1 en_r vdd vdd 0 0 vdd vdd read_nand1 sky130_fd_sc_hd__nand3_1
-Xread_load2 en_r vdd vdd 0 0 vdd vdd read_nand2 sky130_fd_sc_hd__nand3_1
-Xread_load3 en_r vdd vdd 0 0 vdd vdd read_nand3 sky130_fd_sc_hd__nand3_1
-Xread_load4 en_r vdd vdd 0 0 vdd vdd read_nand4 sky130_fd_sc_hd__nand3_1
-Xread_load5 en_r vdd vdd 0 0 vdd vdd read_nand5 sky130_fd_sc_hd__nand3_1
-Xread_load6 en_r vdd vdd 0 0 vdd vdd read_nand6 sky130_fd_sc_hd__nand3_1
-Xread_load7 en_r vdd vdd 0 0 vdd vdd read_nand7 sky130_fd_sc_hd__nand3_1
-Xread_load8 en_r vdd vdd 0 0 vdd vdd read_nand8 sky130_fd_sc_hd__nand3_1
-Xread_load9 en_r vdd vdd 0 0 vdd vdd read_nand9 sky130_fd_sc_hd__nand3_1
-Xread_load10 en_r vdd vdd 0 0 vdd vdd read_nand10 sky130_fd_sc_hd__nand3_1
-Xread_load11 en_r vdd vdd 0 0 vdd vdd read_nand11 sky130_fd_sc_hd__nand3_1
-Xread_load12 en_r vdd vdd 0 0 vdd vdd read_nand12 sky130_fd_sc_hd__nand3_1
-Xread_load13 en_r vdd vdd 0 0 vdd vdd read_nand13 sky130_fd_sc_hd__nand3_1
-Xread_load14 en_r vdd vdd 0 0 vdd vdd read_nand14 sky130_fd_sc_hd__nand3_1
-Xread_load15 en_r vdd vdd 0 0 vdd vdd read_nand15 sky130_fd_sc_hd__nand3_1
-Cread_wire en_r 0 16f
-Xwrite_load0 en_w vdd vdd 0 0 vdd vdd write_nand0 sky130_fd_sc_hd__nand3_1
-Xwrite_load1 en_w vdd vdd 0 0 vdd vdd write_nand1 sky130_fd_sc_hd__nand3_1
-Xwrite_load2 en_w vdd vdd 0 0 vdd vdd write_nand2 sky130_fd_sc_hd__nand3_1
-Xwrite_load3 en_w vdd vdd 0 0 vdd vdd write_nand3 sky130_fd_sc_hd__nand3_1
-Xwrite_load4 en_w vdd vdd 0 0 vdd vdd write_nand4 sky130_fd_sc_hd__nand3_1
-Xwrite_load5 en_w vdd vdd 0 0 vdd vdd write_nand5 sky130_fd_sc_hd__nand3_1
-Xwrite_load6 en_w vdd vdd 0 0 vdd vdd write_nand6 sky130_fd_sc_hd__nand3_1
-Xwrite_load7 en_w vdd vdd 0 0 vdd vdd write_nand7 sky130_fd_sc_hd__nand3_1
-Xwrite_load8 en_w vdd vdd 0 0 vdd vdd write_nand8 sky130_fd_sc_hd__nand3_1
-Xwrite_load9 en_w vdd vdd 0 0 vdd vdd write_nand9 sky130_fd_sc_hd__nand3_1
-Xwrite_load10 en_w vdd vdd 0 0 vdd vdd write_nand10 sky130_fd_sc_hd__nand3_1
-Xwrite_load11 en_w vdd vdd 0 0 vdd vdd write_nand11 sky130_fd_sc_hd__nand3_1
-Xwrite_load12 en_w vdd vdd 0 0 vdd vdd write_nand12 sky130_fd_sc_hd__nand3_1
-Xwrite_load13 en_w vdd vdd 0 0 vdd vdd write_nand13 sky130_fd_sc_hd__nand3_1
-Xwrite_load14 en_w vdd vdd 0 0 vdd vdd write_nand14 sky130_fd_sc_hd__nand3_1
-Xwrite_load15 en_w vdd vdd 0 0 vdd vdd write_nand15 sky130_fd_sc_hd__nand3_1
-Cwrite_wire en_w 0 16f
-
-* output latch gates, 16 latches and 96 um of wire
+* loads of the macro, gate and the top level's estimated wire
+* decoder enables: 16 rows at 2.7 um of gate (1.7 fF/um) and 29 fF of wire
+Cen_w en_w 0 102f
+Cen_r en_r 0 102f
+* write driver enables: 16 drivers at 3.6 um on WEN and 2.26 um on EQE, 37 fF of wire each
+Cwen wen 0 135f
+Ceqe eqe 0 98f
+* precharge gates: 16 at 1 um and 37 fF of wire
+Cpchb pchb 0 64f
+* predecoder inputs: 3.8 um of gate and 2 fF of wire
+Cwal0 wal0 0 8.5f
+Cwal1 wal1 0 8.5f
+Cwal2 wal2 0 8.5f
+Cwal3 wal3 0 8.5f
+Cral0 ral0 0 8.5f
+Cral1 ral1 0 8.5f
+Cral2 ral2 0 8.5f
+Cral3 ral3 0 8.5f
+* write driver data inputs: 4.9 um of gate and 2 fF of wire
+Cdl0 dl0 0 10f
+Cdl1 dl1 0 10f
+Cdl2 dl2 0 10f
+Cdl3 dl3 0 10f
+Cdl4 dl4 0 10f
+Cdl5 dl5 0 10f
+Cdl6 dl6 0 10f
+Cdl7 dl7 0 10f
+Cdl8 dl8 0 10f
+Cdl9 dl9 0 10f
+Cdl10 dl10 0 10f
+Cdl11 dl11 0 10f
+Cdl12 dl12 0 10f
+Cdl13 dl13 0 10f
+Cdl14 dl14 0 10f
+Cdl15 dl15 0 10f
+* output latch gates and 37 fF of wire
 Xolg_load0 0 olg 0 0 vdd vdd olg_q0 sky130_fd_sc_hd__dlxtp_1
 Xolg_load1 0 olg 0 0 vdd vdd olg_q1 sky130_fd_sc_hd__dlxtp_1
 Xolg_load2 0 olg 0 0 vdd vdd olg_q2 sky130_fd_sc_hd__dlxtp_1
@@ -130,40 +130,7 @@ Xolg_load12 0 olg 0 0 vdd vdd olg_q12 sky130_fd_sc_hd__dlxtp_1
 Xolg_load13 0 olg 0 0 vdd vdd olg_q13 sky130_fd_sc_hd__dlxtp_1
 Xolg_load14 0 olg 0 0 vdd vdd olg_q14 sky130_fd_sc_hd__dlxtp_1
 Xolg_load15 0 olg 0 0 vdd vdd olg_q15 sky130_fd_sc_hd__dlxtp_1
-Colg_wire olg 0 19f
-
-* write drivers 16 x 5 fF on each enable, precharge gates 16 x 3 fF, each with 96 um of wire
-Cwen wen 0 99f
-Ceqe eqe 0 99f
-Cpchb pchb 0 67f
-
-* predecoder inputs, 3 gates at 1.3 fF and 2 fF of wire
-Cral0 ral0 0 6f
-Cral1 ral1 0 6f
-Cral2 ral2 0 6f
-Cral3 ral3 0 6f
-Cwal0 wal0 0 6f
-Cwal1 wal1 0 6f
-Cwal2 wal2 0 6f
-Cwal3 wal3 0 6f
-
-* write driver data inputs, one gate and wire
-Cdl0 dl0 0 4f
-Cdl1 dl1 0 4f
-Cdl2 dl2 0 4f
-Cdl3 dl3 0 4f
-Cdl4 dl4 0 4f
-Cdl5 dl5 0 4f
-Cdl6 dl6 0 4f
-Cdl7 dl7 0 4f
-Cdl8 dl8 0 4f
-Cdl9 dl9 0 4f
-Cdl10 dl10 0 4f
-Cdl11 dl11 0 4f
-Cdl12 dl12 0 4f
-Cdl13 dl13 0 4f
-Cdl14 dl14 0 4f
-Cdl15 dl15 0 4f
+Colg olg 0 37f
 
 .option acct klu bypass=1
 .tran 20p 128n
@@ -210,6 +177,8 @@ Cdl15 dl15 0 4f
 .meas tran t_pchb_fall_edge_ns param='1e9 * pchb_fall'
 .meas tran t_wen_rise_edge_ns param='1e9 * wen_rise'
 .meas tran t_wen_fall_edge_ns param='1e9 * wen_fall'
+.meas tran clk_fall_edge trig v(clk) val='0.9*vdd' fall=1 td=110n targ v(clk) val='0.1*vdd' fall=1 td=110n
+.meas tran t_clk_fall_edge_ns param='1e9 * clk_fall_edge'
 
 * stopped clock
 .meas tran wen_stop find v(wen) at=95n
@@ -242,11 +211,19 @@ Cdl15 dl15 0 4f
 + + (wen1 < vdd/2) + (wen2 > vdd/2) + (wen3 < vdd/2) + (wen4 < vdd/2) + (wen5 > vdd/2)
 + + (olg1 > vdd/2) + (olg2 < vdd/2) + (olg3 < vdd/2) + (olg4 > vdd/2) + (olg5 < vdd/2)'
 
-* latch setup, bit k changes k steps later, drivers and loads of the data pins match
+* data input to latch output, bit 0
 .meas tran dq trig v(d0) val='vdd/2' rise=1 td=30n targ v(dl0) val='vdd/2' rise=1 td=30n
 .meas tran t_dq_ns param='1e9 * dq'
-.meas tran su_rise0 trig v(d0) val='vdd/2' rise=1 td=30n targ v(clk) val='vdd/2' fall=1 td=30n
-.meas tran su_fall0 trig v(d0) val='vdd/2' fall=1 td=110n targ v(clk) val='vdd/2' fall=1 td=110n
+
+* Setup and hold of the input latches. Bit k of D changes rise_lead or fall_lead before CLK fall at the
+* source and k steps of su_step later, so the latches take the bits that change before their aperture.
+* The first bit not taken gives the hold and the last bit taken the setup, each between VDD/2 crossings
+* at the pins. Unless the bits taken are bits 0 to n-1 with n between 1 and 15, the division by
+* decided fails the measure, so no figure is printed.
+.meas tran clock_rise when v(clk)='vdd/2' fall=1 from=34n to=36n
+.meas tran data_rise when v(d0)='vdd/2' rise=1 from=32n to=36n
+.meas tran clock_fall when v(clk)='vdd/2' fall=1 from=114n to=116n
+.meas tran data_fall when v(d0)='vdd/2' fall=1 from=112n to=116n
 .meas tran q_rise0 find v(dl0) at=40n
 .meas tran q_rise1 find v(dl1) at=40n
 .meas tran q_rise2 find v(dl2) at=40n
@@ -280,14 +257,34 @@ Cdl15 dl15 0 4f
 .meas tran q_fall14 find v(dl14) at=120n
 .meas tran q_fall15 find v(dl15) at=120n
 .meas tran n_rise param='(q_rise0 > vdd/2) + (q_rise1 > vdd/2) + (q_rise2 > vdd/2) + (q_rise3 > vdd/2)
-+ + (q_rise4 > vdd/2) + (q_rise5 > vdd/2) + (q_rise6 > vdd/2) + (q_rise7 > vdd/2)
-+ + (q_rise8 > vdd/2) + (q_rise9 > vdd/2) + (q_rise10 > vdd/2) + (q_rise11 > vdd/2)
-+ + (q_rise12 > vdd/2) + (q_rise13 > vdd/2) + (q_rise14 > vdd/2) + (q_rise15 > vdd/2)'
++  + (q_rise4 > vdd/2) + (q_rise5 > vdd/2) + (q_rise6 > vdd/2) + (q_rise7 > vdd/2)
++  + (q_rise8 > vdd/2) + (q_rise9 > vdd/2) + (q_rise10 > vdd/2) + (q_rise11 > vdd/2)
++  + (q_rise12 > vdd/2) + (q_rise13 > vdd/2) + (q_rise14 > vdd/2) + (q_rise15 > vdd/2)'
 .meas tran n_fall param='(q_fall0 < vdd/2) + (q_fall1 < vdd/2) + (q_fall2 < vdd/2) + (q_fall3 < vdd/2)
-+ + (q_fall4 < vdd/2) + (q_fall5 < vdd/2) + (q_fall6 < vdd/2) + (q_fall7 < vdd/2)
-+ + (q_fall8 < vdd/2) + (q_fall9 < vdd/2) + (q_fall10 < vdd/2) + (q_fall11 < vdd/2)
-+ + (q_fall12 < vdd/2) + (q_fall13 < vdd/2) + (q_fall14 < vdd/2) + (q_fall15 < vdd/2)'
-.meas tran t_su_ns param='1e9 * max(su_rise0 - (n_rise - 1) * su_step, su_fall0 - (n_fall - 1) * su_step)'
-.meas tran t_hold_ns param='1e9 * max(n_rise * su_step - su_rise0, n_fall * su_step - su_fall0)'
++  + (q_fall4 < vdd/2) + (q_fall5 < vdd/2) + (q_fall6 < vdd/2) + (q_fall7 < vdd/2)
++  + (q_fall8 < vdd/2) + (q_fall9 < vdd/2) + (q_fall10 < vdd/2) + (q_fall11 < vdd/2)
++  + (q_fall12 < vdd/2) + (q_fall13 < vdd/2) + (q_fall14 < vdd/2) + (q_fall15 < vdd/2)'
+.meas tran order_rise param='(q_rise0 < vdd/2)*(q_rise1 > vdd/2) + (q_rise1 < vdd/2)*(q_rise2 > vdd/2)
++  + (q_rise2 < vdd/2)*(q_rise3 > vdd/2) + (q_rise3 < vdd/2)*(q_rise4 > vdd/2)
++  + (q_rise4 < vdd/2)*(q_rise5 > vdd/2) + (q_rise5 < vdd/2)*(q_rise6 > vdd/2)
++  + (q_rise6 < vdd/2)*(q_rise7 > vdd/2) + (q_rise7 < vdd/2)*(q_rise8 > vdd/2)
++  + (q_rise8 < vdd/2)*(q_rise9 > vdd/2) + (q_rise9 < vdd/2)*(q_rise10 > vdd/2)
++  + (q_rise10 < vdd/2)*(q_rise11 > vdd/2) + (q_rise11 < vdd/2)*(q_rise12 > vdd/2)
++  + (q_rise12 < vdd/2)*(q_rise13 > vdd/2) + (q_rise13 < vdd/2)*(q_rise14 > vdd/2)
++  + (q_rise14 < vdd/2)*(q_rise15 > vdd/2)'
+.meas tran order_fall param='(q_fall0 > vdd/2)*(q_fall1 < vdd/2) + (q_fall1 > vdd/2)*(q_fall2 < vdd/2)
++  + (q_fall2 > vdd/2)*(q_fall3 < vdd/2) + (q_fall3 > vdd/2)*(q_fall4 < vdd/2)
++  + (q_fall4 > vdd/2)*(q_fall5 < vdd/2) + (q_fall5 > vdd/2)*(q_fall6 < vdd/2)
++  + (q_fall6 > vdd/2)*(q_fall7 < vdd/2) + (q_fall7 > vdd/2)*(q_fall8 < vdd/2)
++  + (q_fall8 > vdd/2)*(q_fall9 < vdd/2) + (q_fall9 > vdd/2)*(q_fall10 < vdd/2)
++  + (q_fall10 > vdd/2)*(q_fall11 < vdd/2) + (q_fall11 > vdd/2)*(q_fall12 < vdd/2)
++  + (q_fall12 > vdd/2)*(q_fall13 < vdd/2) + (q_fall13 > vdd/2)*(q_fall14 < vdd/2)
++  + (q_fall14 > vdd/2)*(q_fall15 < vdd/2)'
+.meas tran decided param='(n_rise > 0) * (n_rise < 16) * (n_fall > 0) * (n_fall < 16) * (order_rise == 0) * (order_fall == 0)'
+.meas tran hold_rise_ns param='1e9 * (data_rise + n_rise * su_step - clock_rise) / decided'
+.meas tran hold_fall_ns param='1e9 * (data_fall + n_fall * su_step - clock_fall) / decided'
+.meas tran t_hold_ns param='max(hold_rise_ns, hold_fall_ns)'
+.meas tran t_su_ns param='1e9 * max(clock_rise - data_rise - (n_rise - 1) * su_step, clock_fall - data_fall - (n_fall - 1) * su_step) / decided'
+
 
 .end
