@@ -133,19 +133,19 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - read_access, met with it
    * - input latch setup alone
      -
-     - 0.013
-     - 0.000
-     - 0.005
-     - 0.031
-     - -0.009
+     - -0.079
+     - -0.100
+     - -0.088
+     - -0.058
+     - -0.104
      - control_C
-   * - t_hold, every input
-     - 0.3
-     - 0.168
-     - 0.219
-     - 0.163
-     - 0.222
-     - 0.109
+   * - t_hold, every input, for a CLK fall at the pin of at most 0.11 ns
+     - 0.6
+     - 0.316
+     - 0.513
+     - 0.228
+     - 0.351
+     - 0.277
      - control_C
    * - t_high, t_low, least
      - 10
@@ -197,14 +197,19 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - read_window_C
 
 The rated t_su of 1.0 ns covers the input latch and the address predecoder at the slowest corner, and
-read access is measured with it. The input latch setup alone is the least setup at which the control
-bench captures every data bit, found by moving the data edges in 60 ps steps, and t_hold is the time
-after CLK fall from which a change is no longer captured. Each is the worse of a rising and a falling
-input. Both were found on D, and they hold for every input, because every input passes the same latch
-cell on the same gate. A negative setup means that
-the latch still captures data that arrive after CLK fall at the pin. The rated t_hold of 0.3 ns is the
-timed model's. It covers the largest hold found at the corners (0.222 ns at sf_hot) and at the
-crossings (0.219 ns).
+read access is measured with it. The control bench moves the data bits in 40 ps steps around CLK fall.
+The input latch setup alone is the least setup at which every bit is still captured, and t_hold is the
+time after CLK fall at the pin from which a change is no longer captured. Each is the worse of a
+rising and a falling input. Both were found on D, and they hold for every input, because every input
+passes the same latch cell on the same gate. A negative setup means that the latch still captures
+data that arrive after CLK fall at the pin. The latch takes a falling input for longer than a rising
+one (0.513 ns against 0.140 ns at ss_cold), so the hold of the table is that of a falling input.
+
+The rated t_hold of 0.6 ns is the timed model's ``T_HOLD_PS``. It lies 87 ps above the largest hold
+found at the corners (0.513 ns at ss_cold) and at the seven crossings (0.464 ns at ss, 1.62 V,
+125 C). It holds for a CLK fall at the pin of 0.11 ns or less from 90 % to 10 % of VDD, which the
+benches' sky130_fd_sc_hd__buf_4 gives from a 0.1 ns source edge. A slower clock edge closes the
+latches later and lengthens the hold.
 
 Every macro bench runs CLK at the rated 50 MHz with 10 ns high and 10 ns low phases and 0.1 ns edges
 at the source, through a sky130_fd_sc_hd__buf_4. No shorter phase has been simulated, so 10 ns is the

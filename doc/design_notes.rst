@@ -1279,6 +1279,69 @@ Control
 The figures of the control as built are from the control bench at ss_cold in a clean-clone
 ``make check`` of revision f581afd.
 
+Input hold
+~~~~~~~~~~
+
+The datasheet rated t_hold at 0.3 ns from a control bench whose kit cells had no junctions and no
+wiring, whose latch gate carried no wire, and whose data edges moved in 60 ps steps. There the latch
+gate fell through VDD/2 0.218 ns after CLK at the pin at ss_cold. With the kit cells from their
+layouts and 46 fF of wire on the gate it falls 0.377 ns after CLK, and a falling input is taken for
+much longer than a rising one. The control bench now loads the control with the macro's own wire,
+moves the data in 40 ps steps and prints the hold of a rising and of a falling input apart.
+On revision 8bc9080 the row input_hold, held to the rated 0.3 ns, failed at three of the five corners
+(``signoff sim control`` and ``signoff sim scripts/crossings.toml control``):
+
+.. list-table:: Hold of the input latches, revision 8bc9080 (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Rising input
+     - Falling input
+   * - tt
+     - 0.119
+     - 0.316
+   * - ss_cold
+     - 0.140
+     - 0.513
+   * - ff_hot
+     - 0.128
+     - 0.228
+   * - sf_hot
+     - 0.098
+     - 0.351
+   * - fs_hot
+     - 0.144
+     - 0.277
+   * - ss, 1.62 V, 125 C
+     - 0.183
+     - 0.464
+   * - ff, 1.62 V, 125 C
+     - 0.148
+     - 0.298
+   * - ff, 1.98 V, -40 C
+     - 0.089
+     - 0.236
+   * - sf, 1.62 V, -40 C
+     - 0.051
+     - 0.426
+   * - fs, 1.62 V, -40 C
+     - 0.192
+     - 0.388
+   * - ss, 1.62 V, -40 C, low RC
+     - 0.140
+     - 0.513
+   * - ff, 1.98 V, 125 C, high RC
+     - 0.128
+     - 0.228
+
+Each figure is the first 40 ps step that is no longer taken, so the hold itself lies up to 40 ps
+below it. t_hold is now rated at 0.6 ns, 87 ps above the largest figure, in the datasheet, as the
+model's ``T_HOLD_PS`` and as the flow's least output delay towards the macro (-0.6 ns), and
+input_hold holds the bench to it. The latches were not closed sooner. The gate already falls
+0.377 ns after CLK at ss_cold, a stronger gate driver draws more of a supply current that is
+already out of reach, and the falling input's extra time is spent inside the kit latch, after its
+gate has fallen.
+
 Supply current
 --------------
 

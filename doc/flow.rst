@@ -75,14 +75,14 @@ a sky130_fd_sc_hd__buf_2 and every output carries 10 fF. Timing derates of 0.95 
      - 4.0
      - rising edge of ``clk``
    * - ``macro_we``, ``macro_wa``, ``macro_d``, ``macro_re``, ``macro_ra`` (outputs)
-     - 1.0 max, -0.3 min
+     - 1.0 max, -0.6 min
      - falling edge of ``clk``
    * - ``macro_q`` (inputs)
      - 5.0 max, 0.0 min
      - falling edge of ``clk``
 
 The macro latches WE, WA, D, RE and RA at the fall of CLK, with a set-up time of 1 ns and a hold
-time of 0.3 ns, and its read access is at most 5 ns from that fall. Its ports are therefore timed to
+time of 0.6 ns, and its read access is at most 5 ns from that fall. Its ports are therefore timed to
 the falling edge. The 4 ns on the other ports is a fifth of the period, as in the flow's own designs.
 
 Figures

@@ -35,9 +35,9 @@ below and can be overridden per instance.
      - setup of RA, RE, WA, WE and D before CLK fall
      - the architecture's first timing rule, which covers the latch and the predecoder at the slowest corner
    * - ``T_HOLD_PS``
-     - 300
+     - 600
      - hold of every input after CLK fall
-     - the control bench's latch hold, at most 0.219 ns at the crossings (design review, crossings of the decoder, periphery and control), rounded up
+     - the datasheet's rated t_hold, over the control bench's largest hold, 0.513 ns for a falling input at ss_cold
    * - ``T_CLK_Q_PS``
      - 1175
      - CLK fall to Q valid in a read cycle
@@ -182,7 +182,7 @@ on the sources of revision 75a703a, with the schematic blocks and the extracted 
 0.2 ps, and a ``clk_q_error_pct`` of 1.69 at ff_hot. On
 revision 4d75251 the column block drove RWL1 and PCHB as ramps of the decode block's edges and the
 latch block drove SO as a ramp, and the same run gave 560.6 ps for the column, 220.8 ps for the
-latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 300 and both
+latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 600 and both
 clock minimums 10000 at every corner. The row model_agreement
 runs the bench at tt alone, where its five ngspice runs (the column twice, each with its own deck and
 log so that ``make check`` counts both) took 121 s on revision 52b4db7, 73 s of it in the read_access

@@ -13,12 +13,12 @@ set core_outputs [get_ports {busy done pass fail fail_address[*]}]
 set_input_delay [expr $clk_period * $clk_io_pct] -clock $clk_name $core_inputs
 set_output_delay [expr $clk_period * $clk_io_pct] -clock $clk_name $core_outputs
 
-# The macro latches its inputs at the fall of clk (set-up 1 ns, hold 0.3 ns) and drives q
+# The macro latches its inputs at the fall of clk (set-up 1 ns, hold 0.6 ns) and drives q
 # from its output latch at most 5 ns after that fall, so its ports are timed to the falling edge.
 set macro_inputs [get_ports {macro_q[*]}]
 set macro_outputs [get_ports {macro_we macro_wa[*] macro_d[*] macro_re macro_ra[*]}]
 set_output_delay -max 1.0 -clock $clk_name -clock_fall $macro_outputs
-set_output_delay -min -0.3 -clock $clk_name -clock_fall $macro_outputs
+set_output_delay -min -0.6 -clock $clk_name -clock_fall $macro_outputs
 set_input_delay -max 5.0 -clock $clk_name -clock_fall $macro_inputs
 set_input_delay -min 0.0 -clock $clk_name -clock_fall $macro_inputs
 

@@ -19,7 +19,7 @@ MISSING = -1e29
 SEQUENCE_TOLERANCE = 5e-12
 
 # kept as the model has them, no block simulation here times them
-T_HOLD_PS = 300.0
+T_HOLD_PS = 600.0
 T_CLK_HIGH_MIN_PS = 10000.0
 T_CLK_LOW_MIN_PS = 10000.0
 
