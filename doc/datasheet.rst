@@ -68,6 +68,9 @@ Pins
 Every input but CLK drives the D pin of one sky130_fd_sc_hd__dlxtp_1 latch. All input latches share one gate,
 which is open while CLK and its delayed copy CLKD are both high.
 
+The timing figures and t_clk_q are for Q driving one sky130_fd_sc_hd__dfxtp_1 input. Q comes from a
+dlxtp_1, so a larger load delays it and should be buffered.
+
 Operation
 ---------
 
@@ -179,7 +182,7 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - 1.411
      - 1.048
      - read_window_C
-   * - t_qh, which is also CLK fall to Q valid in a read of 0
+   * - t_qh
      -
      - 0.270
      - 0.439
@@ -195,6 +198,11 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - 1.071
      - 0.766
      - read_window_C
+
+These pin figures come from a bench whose OLG drives one of the sixteen output latches, so in the
+macro Q changes later than they give. The timing figures and t_clk_q are for Q driving one
+sky130_fd_sc_hd__dfxtp_1 input. Q comes from a dlxtp_1, so a larger load delays it and should be
+buffered.
 
 The rated t_su of 1.0 ns covers the input latch and the address predecoder at the slowest corner, and
 read access is measured with it. The control bench moves the data bits in 40 ps steps around CLK fall.
@@ -224,8 +232,7 @@ come from the read_window bench (runs read_window_C), which ``scripts/gen_benche
 beside read_access: the same deck with a fifth cycle that reads word 1 again while Q holds the 1 of
 the previous read, and CLK, OLG, RBL, SO and Q written out. Every time is taken between
 VDD/2 crossings of CLK and Q at the macro's pins. In that cycle Q falls fully to VSS at every corner.
-In a read of 0 after a read of 1, Q changes only once, when the output latch opens, so it is valid
-from t_qh.
+In a read of 0 after a read of 1, Q changes only once, when the output latch opens.
 It prints the same t_access_ns as the read_access run at tt (read_access_tt) to the last digit,
 because its first 80 ns are unchanged, and its read access at each corner is the one in the table.
 

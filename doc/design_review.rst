@@ -281,6 +281,11 @@ Later findings
      - low
      - t_hold rated 0.6 ns in the datasheet, model and flow.
      - input_hold.
+   * - Documents
+     - The supply row named no pattern, no document named Q's load, t_qh was read as Q valid in a read of 0, and read_disturb's condition was left open.
+     - low
+     - Each stated in the datasheet, model document and README.
+     - none, text only.
 
 Crossings
 ---------

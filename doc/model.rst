@@ -41,7 +41,7 @@ below and can be overridden per instance.
    * - ``T_CLK_Q_PS``
      - 1175
      - CLK fall to Q valid in a read cycle
-     - the sum of the three block delays of the model bench at tt (see below)
+     - the sum of the three block delays of the model bench at tt (see below). The timing figures and T_CLK_Q are for Q driving one sky130_fd_sc_hd__dfxtp_1 input. Q comes from a dlxtp_1, so a larger load delays it and should be buffered.
    * - ``T_CLK_HIGH_MIN_PS``
      - 10000
      - least CLK high time

@@ -45,7 +45,7 @@ run, and the rows that are not met stand in `signoff/pending`.
 | cell_strike_50fc (flips, extracted cell alone) | 0 | 0 | 0 | 0 | 0 | 0 |
 | strike_100fc (flips of single strikes, stretch) | 0 | 2 | 1 | 2 | 2 | 2 |
 | strike_stuck_50fc (nodes left wrong, stretch) | 0 | 4 | 6 | 0 | 2 | 2 |
-| read_disturb (mV, worst of 30 mismatch samples) | at most 100 | 7.8 | 5.9 | 15.7 | 6.5 | 12.3 |
+| read_disturb (mV, worst of 30 mismatch samples, the other word's write data on its bitlines before the read opens) | at most 100 | 7.8 | 5.9 | 15.7 | 6.5 | 12.3 |
 | leak_hold0 (nA) | at most 10 at ff_hot | | | 0.24 | | |
 | leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.013 | | | | |
 | supply_current (uA) | at most 250 at tt | 233.9 | | | | |
