@@ -39,7 +39,7 @@ below and can be overridden per instance.
      - hold of every input after CLK fall
      - the datasheet's rated t_hold, over the control bench's largest hold, 0.513 ns for a falling input at ss_cold
    * - ``T_CLK_Q_PS``
-     - 1175
+     - 1320
      - CLK fall to Q valid in a read cycle
      - the sum of the three block delays of the model bench at tt (see below). The timing figures and T_CLK_Q are for Q driving one sky130_fd_sc_hd__dfxtp_1 input. Q comes from a dlxtp_1, so a larger load delays it and should be buffered.
    * - ``T_CLK_HIGH_MIN_PS``

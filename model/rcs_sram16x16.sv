@@ -3,7 +3,7 @@
 module rcs_sram16x16 #(
     parameter real T_SU_PS = 1000.0,
     parameter real T_HOLD_PS = 600.0,
-    parameter real T_CLK_Q_PS = 1175.0,
+    parameter real T_CLK_Q_PS = 1320.0,
     parameter real T_CLK_HIGH_MIN_PS = 10000.0,
     parameter real T_CLK_LOW_MIN_PS = 10000.0
 ) (
