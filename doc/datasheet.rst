@@ -141,7 +141,7 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - -0.088
      - -0.058
      - -0.104
-     - control_C
+     - check
    * - t_hold, every input, for a CLK fall at the pin of at most 0.11 ns
      - 0.6
      - 0.316
@@ -149,7 +149,7 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - 0.228
      - 0.351
      - 0.277
-     - control_C
+     - check
    * - t_high, t_low, least
      - 10
      - 10
@@ -160,43 +160,43 @@ read bitline, and returns to 1 when the read bitline has discharged.
      - every macro bench
    * - read access, t_su + t_clk_q
      - at most 5
-     - 2.368
-     - 3.171
-     - 2.036
-     - 2.600
-     - 2.201
+     - 2.525
+     - 3.483
+     - 2.145
+     - 2.791
+     - 2.328
      - read_window_C
    * - t_clk_q, read access less 1.0
      -
-     - 1.368
-     - 2.171
-     - 1.036
-     - 1.600
-     - 1.201
+     - 1.525
+     - 2.483
+     - 1.145
+     - 1.791
+     - 1.328
      - read_window_C
    * - CLK fall to Q valid at the pins, read of 1
      -
-     - 1.194
-     - 1.956
-     - 0.868
-     - 1.411
-     - 1.048
+     - 1.348
+     - 2.249
+     - 0.971
+     - 1.594
+     - 1.172
      - read_window_C
    * - t_qh
      -
-     - 0.270
-     - 0.439
-     - 0.230
-     - 0.340
-     - 0.282
+     - 0.449
+     - 0.730
+     - 0.336
+     - 0.498
+     - 0.422
      - read_window_C
    * - Q low in a read of 1 after a read of 1
      -
-     - 0.926
+     - 0.898
      - 1.515
-     - 0.641
-     - 1.071
-     - 0.766
+     - 0.633
+     - 1.093
+     - 0.749
      - read_window_C
 
 These pin figures come from a bench whose OLG drives one of the sixteen output latches, so in the
@@ -225,8 +225,8 @@ least rated phase and not a limit of the circuit. The control bench also holds C
 a write, and WEN and the write wordline enable are low by then at every corner (row clock_stop).
 
 The rated t_clk_q is read access less the 1.0 ns setup. The timed model takes its own CLK fall to Q
-from block simulations (the model document gives 1.175 ns at tt). At the pins it is
-0.15 to 0.22 ns shorter, because in the read_access bench the address source edge ends 1.0 ns before
+from block simulations (the model document gives 1.320 ns at tt). At the pins it is
+0.16 to 0.24 ns shorter, because in the read_access bench the address source edge ends 1.0 ns before
 the clock source edge starts, and the two pass different buffers into different loads. The pin figures
 come from the read_window bench (runs read_window_C), which ``scripts/gen_benches.py`` types out
 beside read_access: the same deck with a fifth cycle that reads word 1 again while Q holds the 1 of
@@ -239,7 +239,7 @@ because its first 80 ns are unchanged, and its read access at each corner is the
 .. image:: datasheet_read_window.png
 
 At tt, read access was also run at both ends of the supply range and of the temperature range.
-It moves by 0.46 ns from 1.62 V to 1.98 V, and by less than 0.02 ns from -40 C to 125 C.
+It moves by 0.53 ns from 1.62 V to 1.98 V, and by less than 0.03 ns from -40 C to 125 C.
 
 .. list-table:: Read access at tt (ns)
    :header-rows: 1
@@ -248,19 +248,19 @@ It moves by 0.46 ns from 1.62 V to 1.98 V, and by less than 0.02 ns from -40 C t
      - Read access
      - Run
    * - 1.62 V, 27 C
-     - 2.666
+     - 2.848
      - read_access_vdd
    * - 1.80 V, 27 C
-     - 2.368
+     - 2.525
      - read_access_tt
    * - 1.98 V, 27 C
-     - 2.208
+     - 2.322
      - read_access_vdd
    * - 1.80 V, -40 C
-     - 2.377
+     - 2.527
      - read_access_temp
    * - 1.80 V, 125 C
-     - 2.359
+     - 2.504
      - read_access_temp
 
 .. image:: datasheet_read_access.png
@@ -316,8 +316,8 @@ Electrical characteristics
      - Holding 1
      - Run
    * - -40 C
-     - 30.2
-     - 0.0053
+     - no figure
+     - no figure
      - leakage_tt
    * - -20 C
      - 0.902
@@ -346,10 +346,12 @@ full supply across it, so the cell leaks more at 27 C and above.
 
 In the cold the floating N1 of a cell holding 0 settles well above VSS (0.27 V at 0 C, 0.42 V at
 -20 C and 0.57 V at -40 C at tt), because the gate-induced drain leakage of XP3 outweighs the off
-current of XA2. It then turns XN2 partly on against XP2, and at -40 C the cell holding 0 draws
-30.2 nA, most of it through XN2. This is a known limit of the cell (bitcell, section Known limits).
-At ss_cold the operating point is found only by gmin stepping, which drops the held state, and the
-bench prints no figure there.
+current of XA2. It then turns XN2 partly on against XP2, and at -40 C the cell holding 0 drew
+30.2 nA, most of it through XN2, when the kit buffers that hold the idle lines were the kit's plain
+netlists (leakage bench at revision e8d4cca). This is a known limit of the cell (bitcell, section
+Known limits). With the kit cells from their layouts, the operating point at tt and -40 C, and at
+ss_cold, is found only by gmin stepping, which drops the held state, and the bench prints no figure
+there.
 
 .. image:: datasheet_leakage.png
 
@@ -541,7 +543,10 @@ load. No crossing flips the cell at 50 fC or leaves it unwritten, and the decode
 and read_access pass at all of them (read access at most 3.171 ns). At -40 C the floating levels of a
 cell holding 0 miss the project row hold_dc, and the leakage bench prints no figure there because N1
 is off its rail at the operating point. These misses are listed in ``signoff/pending``. The design
-review (section Crossings) holds the tables and names the runs.
+review (section Crossings) holds the tables and names the runs. Those runs took the kit cells from
+the kit's plain netlists. With the kit cells from their layouts only the control bench was run again
+at the crossings, where the largest hold is 0.464 ns (ss, 1.62 V, 125 C), and the other benches were
+not.
 
 The macro contains no feedback amplifier and no self-biased block, so the specification's stability
 and start-up rows do not apply.
@@ -551,15 +556,10 @@ Sources of the figures
 
 Every figure above is from ngspice. In every bench that contains the bitcell, the cell is extracted
 from its layout (``make layout``, then the extraction that signoff makes of
-``build/gds/rcs_bitcell.gds``, with capacitance), and every other block, kit cells included, is its
-schematic. The control bench contains only the clock and control logic, as schematics. No figure comes
-from the timed model. The runs below were made at revision e1c0325, whose drawn cell has XN1 at
-1.25 um, from the project's root after ``make netlists`` and ``make layout``, except the strike and
-leakage runs and their plots, which were made at revision e8d4cca. Revision c59f120 then brought the
-cross-coupled write driver and took the write wordline enable one delay cell later. Its clean-clone
-``make check`` printed the read access of the table above at every corner to the digits printed
-there, and the supply current of run check. The control_C runs were not made again, and the input
-latches and their gate are unchanged.
+``build/gds/rcs_bitcell.gds``, with capacitance). Every kit cell is simulated from the kit's own
+layout, extracted with capacitance by signoff, and every other block is its schematic, with the
+estimated wire of the top level. No figure comes from the timed model. The runs below were made at
+revision 0e2024d from the project's root after ``make netlists`` and ``make layout``.
 
 .. list-table::
    :header-rows: 1
@@ -567,15 +567,13 @@ latches and their gate are unchanged.
    * - Run
      - Command
    * - check
-     - ``make check`` on a clean clone of revision c59f120, whose write driver has its cross-coupled pair (the row supply_current)
+     - ``make check`` on a clean clone of revision 0e2024d (the supply current and the control bench's setup and hold at each corner)
    * - read_access_tt
      - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --samples 0 -j 1 --out build/sheet/read_access_tt``
    * - read_access_vdd
-     - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --at vdd=1.62,1.98 --samples 0 -j 1 --out build/sheet/read_access_vdd``
+     - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --at vdd=1.62,1.98 --samples 0 -j 2 --out build/sheet/read_access_vdd``
    * - read_access_temp
-     - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --at temp=-40,125 --samples 0 -j 1 --out build/sheet/read_access_temp``
-   * - control_C
-     - ``signoff sim signoff/rcs_sram16x16.toml control --corner C --samples 0 -j 1 --out build/sheet/control_C`` for each of the five corners
+     - ``signoff sim signoff/rcs_sram16x16.toml read_access --corner tt --at temp=-40,125 --samples 0 -j 2 --out build/sheet/read_access_temp``
    * - strike_C
      - ``signoff sim signoff/rcs_sram16x16.toml strike --corner C --samples 0 -j 1 --out build/sheet/strike_C`` for each of the five corners
    * - leakage_tt
@@ -589,9 +587,5 @@ latches and their gate are unchanged.
 
 The plots are generated by ``python3 scripts/plot_datasheet.py`` from these runs' folders under
 ``build/sheet``. matplotlib is not installed on this machine, so the script draws with ImageMagick.
-The same runs at revision cb07496, with XN1 at 1.0 um and before WBL was routed clear of N2, gave the
-same figures to the digits printed here, except 239.6 uA of supply current, 1.196 ns and 0.871 ns of
-CLK fall to Q valid at tt and ff_hot, 2.035 ns of read access at ff_hot, and N1 at 0.36 V, N2 at
-0.95 V and 0.66 uA per cell at the refused operating point at -40 C.
 Other sections of this manual quote some of these figures from earlier revisions or from the
 schematic cell, and name their runs.

@@ -995,6 +995,12 @@ machine (``taskset -c 0,1``, so that ``nproc`` gives 2 and make check takes two 
 bitcell job), took 4685 s of wall time and 9,178 s of ngspice time, and printed the same figure in
 every row.
 
+With every kit cell simulated from its layout, the control bench loaded as in the macro and the
+supply bench's eighteen cycles, the clean-clone ``make check`` of revision 0e2024d took 9,865 s of
+ngspice time over 361 runs and 2060 s of wall time on eight cores: patterns 5,210 s, traffic
+1,196 s, function 727 s, supply 596 s (293 s before), write_2ns 377 s, control 348 s, read_disturb
+327 s and read_access 306 s.
+
 Device bypass and the read_disturb end time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -58,8 +58,9 @@ Parameters from block simulations
 ---------------------------------
 
 The bench ``model`` (``scripts/model_bench.py``) makes the parameters at the corner of its run from
-three block simulations on the run's netlist, in which the bitcell is the extracted drawn cell and
-every other block is its schematic. Every block input is driven through a kit cell from a source
+three block simulations on the run's netlist, in which the bitcell is the extracted drawn cell,
+every kit cell comes from the kit's own layout, extracted with capacitance, and every other block is
+its schematic. Every block input is driven through a kit cell from a source
 with 0.1 ns edges, and every block output carries its next stage.
 
 .. list-table::
@@ -103,8 +104,8 @@ on the same netlist. Both accesses are timed from the change of the read address
 state, the wrong read wordline rises in the decode or the column block, PCHB is more than 5 ps off
 its place, or the model reads wrongly or flags a violation.
 
-Note that in the read_access bench the address reaches the macro about 1.17 ns before CLK fall, and
-not 1.0 ns, because the bench's kit buffers delay CLK by about 0.17 ns more than RA0
+Note that in the read_access bench the address reaches the macro about 1.18 ns before CLK fall, and
+not 1.0 ns, because the bench's kit buffers delay CLK by about 0.18 ns more than RA0
 (``transistor_setup_ns``). The transistor access contains this extra time and the model's does not,
 so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is the model's own error.
 
@@ -116,77 +117,72 @@ so most of ``access_error_pct`` is the bench's skew, and ``clk_q_error_pct`` is 
      - ss_cold
      - ff_hot
    * - decode (ps)
-     - 381.7
-     - 605.8
-     - 315.2
+     - 416.8
+     - 665.6
+     - 340.3
    * - column (ps)
-     - 572.2
-     - 954.7
-     - 382.1
+     - 575.3
+     - 959.7
+     - 384.5
    * - latch (ps)
-     - 221.1
-     - 388.5
-     - 156.0
+     - 327.9
+     - 599.8
+     - 225.7
    * - ``T_CLK_Q_PS``
-     - 1175
-     - 1949
-     - 853
+     - 1320
+     - 2225
+     - 951
    * - address_to_predecode (ps)
-     - 373.7
-     - 617.7
-     - 287.2
+     - 476.9
+     - 831.9
+     - 350.2
    * - PCHB ahead of RWL1 (ps)
-     - 206.3
-     - 323.6
-     - 170.0
+     - 200.4
+     - 307.9
+     - 163.8
    * - RWL1 edge, decode and column (ps)
-     - 184.8, 184.3
-     - 270.4, 270.6
-     - 153.3, 152.2
+     - 184.6, 184.4
+     - 270.4, 270.8
+     - 153.2, 152.4
    * - PCHB edge, decode and column (ps)
-     - 54.1, 46.3
-     - 70.1, 67.4
-     - 53.0, 46.6
+     - 57.7, 54.5
+     - 84.9, 80.8
+     - 61.9, 53.0
    * - SO edge, column and latch (ps)
-     - 37.8, 36.2
-     - 50.5, 48.6
-     - 35.4, 30.1
+     - 47.5, 45.4
+     - 63.2, 62.8
+     - 42.1, 38.1
    * - model access (ns)
-     - 2.175
-     - 2.949
-     - 1.853
+     - 2.320
+     - 3.225
+     - 1.951
    * - transistor access (ns)
-     - 2.368
-     - 3.171
-     - 2.036
+     - 2.525
+     - 3.483
+     - 2.145
    * - ``access_error_pct``
-     - 8.14
-     - 7.01
-     - 8.97
+     - 8.13
+     - 7.42
+     - 9.04
    * - transistor setup at the pins (ns)
+     - 1.177
+     - 1.234
      - 1.174
-     - 1.216
-     - 1.168
    * - transistor CLK fall to Q (ns)
-     - 1.194
-     - 1.956
-     - 0.868
+     - 1.348
+     - 2.249
+     - 0.971
    * - ``clk_q_error_pct``
-     - 1.57
-     - 0.33
-     - 1.71
+     - 2.09
+     - 1.06
+     - 2.06
 
 The figures come from ``signoff sim signoff/rcs_sram16x16.toml model --corner tt,ss_cold,ff_hot -j 3``
-on the sources of revision 75a703a, with the schematic blocks and the extracted bitcell whose XN1 is
-1.25 um wide. The same run on revision c3c3cb1, with XN1 1.0 um wide, gave the same figures within
-0.2 ps, and a ``clk_q_error_pct`` of 1.69 at ff_hot. On
-revision 4d75251 the column block drove RWL1 and PCHB as ramps of the decode block's edges and the
-latch block drove SO as a ramp, and the same run gave 560.6 ps for the column, 220.8 ps for the
-latch and an ``access_error_pct`` of 8.65 at tt. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 600 and both
-clock minimums 10000 at every corner. The row model_agreement
-runs the bench at tt alone, where its five ngspice runs (the column twice, each with its own deck and
-log so that ``make check`` counts both) took 121 s on revision 52b4db7, 73 s of it in the read_access
-deck (``signoff sim signoff/rcs_sram16x16.toml model --corner tt``).
+on the sources of revision 0e2024d, with the schematic blocks, the extracted bitcell and every kit
+cell from the kit's own layout. ``T_SU_PS`` is 1000, ``T_HOLD_PS`` 600 and both clock minimums 10000
+at every corner. The row model_agreement runs the bench at tt alone, where its five ngspice runs
+(the column twice, each with its own deck and log so that ``make check`` counts both) took 104 s in
+the clean-clone ``make check`` of revision 0e2024d.
 
 The waveform of the column deck was read once, at tt on revision 809e5cb (the deck that
 ``signoff sim model --corner tt`` wrote, rerun in plain ngspice with its nodes written out). PCHB

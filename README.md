@@ -26,61 +26,64 @@ macro has no trim.
 
 ## Results
 
-Every figure below is from one `make check` run on a clean clone of revision c59f120, in which
+Every figure below is from one `make check` run on a clean clone of revision 0e2024d, in which
 `signoff run` ran each bench at the corners of its row. Every macro bench simulates the bitcell's
-extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`), with every other
-block as its schematic. In write_2ns, read_disturb and traffic the words that a bench neither writes
-nor reads are idle cells, the extracted cell's access devices, read stack and wire with its storage
-nodes tied to their rails. The row cell_strike_50fc is from the extracted cell alone.
-model_agreement compares the timed model with that extracted read path. bist_bench and bist_reset
-are logic simulations in Icarus Verilog around the timed model, and the flow rows come from the
-stock OpenROAD flow on the self-test controller. An empty cell is a corner that the row does not
-run, and the rows that are not met stand in `signoff/pending`.
+extracted netlist (drawn in `layout/`, extracted with capacitance by `signoff`) and every kit cell
+from the kit's own layout, extracted with capacitance by `signoff`, with every other block as its
+schematic and the top level's estimated wire. In write_2ns, read_disturb and traffic the words that a
+bench neither writes nor reads are idle cells, the extracted cell's access devices, read stack and
+wire with its storage nodes tied to their rails. The row cell_strike_50fc is from the extracted cell
+alone. model_agreement compares the timed model with that extracted read path. bist_bench and
+bist_reset are logic simulations in Icarus Verilog around the timed model, and the flow rows come
+from the stock OpenROAD flow on the self-test controller. An empty cell is a corner that the row
+does not run, and the rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| read_access (ns) | at most 5 | 2.37 | 3.17 | 2.04 | 2.60 | 2.20 |
+| read_access (ns) | at most 5 | 2.53 | 3.48 | 2.14 | 2.79 | 2.33 |
 | write_2ns (cells left unwritten, worst of 30 mismatch samples) | 0 | 0 | 0 | 0 | 0 | 0 |
 | strike_50fc (flips, first and second strikes, from rest and from the settled levels) | 0 | 0 | 0 | 0 | 0 | 0 |
 | cell_strike_50fc (flips, extracted cell alone) | 0 | 0 | 0 | 0 | 0 | 0 |
 | strike_100fc (flips of single strikes, stretch) | 0 | 2 | 1 | 2 | 2 | 2 |
 | strike_stuck_50fc (nodes left wrong, stretch) | 0 | 4 | 6 | 0 | 2 | 2 |
-| read_disturb (mV, worst of 30 mismatch samples, the other word's write data on its bitlines before the read opens) | at most 100 | 7.8 | 5.9 | 15.7 | 6.5 | 12.3 |
+| read_disturb (mV, worst of 30 mismatch samples, the other word's write data on its bitlines before the read opens) | at most 100 | 7.7 | 5.9 | 15.7 | 6.6 | 12.3 |
 | leak_hold0 (nA) | at most 10 at ff_hot | | | 0.24 | | |
 | leak_ratio (hold 0 over hold 1, stretch) | at most 0.7 at tt | 0.013 | | | | |
-| supply_current (uA) | at most 250 at tt | 233.9 | | | | |
+| supply_current (uA, the datasheet's pattern, not met) | at most 250 at tt | 321.1 | | | | |
 | function_tt (bits wrong) | 0 | 0 | | | | |
 | patterns (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
-| model_agreement (%) | at most 15 at tt | 8.14 | | | | |
+| model_agreement (%) | at most 15 at tt | 8.13 | | | | |
 | bist_bench (wrong verdicts) | 0 | 0 | | | | |
 | bist_reset (outputs X or Z after reset) | 0 | 0 | | | | |
 | flow_route (violations) | 0 | 0 | | | | |
 | flow_setup, flow_hold (ns, worst of slow and fast with 5 % derate) | at least 0 | 2.31, 0.31 | | | | |
 | hold_dc (mV, project row, out of reach at ss_cold) | at most 100 | 70 | 876 | 13 | 44 | 18 |
-| hold_gmin (mV, project row) | at most 10 | 0.00003 | 0.37 | 0 | 0.000001 | 0.0000005 |
-| hold_traffic (mV, project row) | at most 100 | | | 65.3 | 28.7 | |
+| hold_gmin (mV, project row) | at most 10 | 0.00003 | 0.37 | 0 | 0 | 0 |
+| hold_traffic (mV, project row) | at most 100 | | | 80.1 | 39.5 | |
 | retention (words read wrong after 1 ms idle, project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| edges_write, edges_read (ns, project rows) | at least 0 | | 1.64, 3.02 | 0.71, 1.30 | | |
-| edges_settle (ns, write bitlines settled before the write wordline, project row) | at least 0 | | 0.77 | 0.35 | | |
-| pair_drive (mV, cross-coupled pair's gates below VDD/2 while the write wordline is high, project row) | at least 0 | | 509 | 560 | | |
+| edges_write, edges_read (ns, project rows) | at least 0 | | 2.39, 4.29 | 1.00, 1.75 | | |
+| edges_settle (ns, write bitlines settled before the write wordline, project row) | at least 0 | | 1.09 | 0.47 | | |
+| pair_drive (mV, cross-coupled pair's gates below VDD/2 while the write wordline is high, project row) | at least 0 | | 510 | 562 | | |
 | pair_equalizer (ns, pair and equalizer on together, project row) | at most 0 | | 0 | 0 | | |
-| wordline_delay (ns, EN to WL into sixteen drawn cells, project row) | at most 0.5 | 0.24 | 0.37 | 0.19 | 0.29 | 0.21 |
-| wordline_skew, wordline_skew_fall (ps, WL to WLB, project rows) | at most 100 | 6.9, 5.6 | 38.0, 20.8 | 7.0, 16.4 | 9.5, 7.9 | 17.5, 22.7 |
+| wordline_delay (ns, EN to WL into sixteen drawn cells, project row) | at most 0.5 | 0.24 | 0.38 | 0.19 | 0.29 | 0.21 |
+| wordline_skew, wordline_skew_fall (ps, WL to WLB, project rows) | at most 100 | 6.9, 5.7 | 38.0, 20.8 | 7.0, 16.4 | 9.5, 8.0 | 17.4, 22.6 |
+| input_hold (ns, input change after CLK fall still taken, against the rated t_hold, project row) | at most 0.6 | 0.32 | 0.51 | 0.23 | 0.35 | 0.28 |
 | clock_stop (WEN low with CLK stopped, project row) | 1 | 1 | 1 | 1 | 1 | 1 |
 
-That run took 1873 s of wall time for `make check` on eight cores, and 8,908 s of ngspice time
-summed over 361 runs, within the project's budget of 60 minutes and 12,000 s. patterns took 4,592 s
-of it at its five corners, traffic 948 s, function 649 s, write_2ns 461 s and read_disturb 448 s for
-their 300 mismatch runs. The specification's aim of 30 minutes is not met, and stands in
-`signoff/pending`, because patterns simulates the 49 cycles that read every word after its whole
-pattern is written on the whole extracted macro at five corners, and a whole-macro run holds 3.94 GB,
-so at most five run at once on the machine's 23 GB. On two cores `make check` runs two macro jobs and
-one bitcell job at a time. A clean clone of revision b9385ac, whose circuits and benches are those of
-c59f120, run with `.ci/run` held to two cores of the same machine (`taskset -c 0,1`), took 4685 s
-(78 minutes) of wall time and 9,178 s of ngspice time, within CI's 120 minutes, and printed the same
-figure in every row. Both runs ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro,
-whose one open row is hold_dc at ss_cold, recorded as out of reach in the run of b9385ac. The planted faults (a
-latch p device at minimum length, a read wordline driver too narrow, a descending March element run
+That run took 2060 s of wall time for `make check` on eight cores, and 9,865 s of ngspice time
+summed over 361 runs, within the project's budget of 60 minutes and 12,000 s. patterns took 5,210 s
+of it at its five corners, traffic 1,196 s, function 727 s and supply 596 s, and write_2ns and
+read_disturb 377 s and 327 s for their 300 mismatch runs. The specification's aim of 30 minutes is
+not met, and stands in `signoff/pending`, because patterns simulates the 49 cycles that read every
+word after its whole pattern is written on the whole extracted macro at five corners, and a
+whole-macro run holds 3.94 GB, so at most five run at once on the machine's 23 GB. On two cores
+`make check` runs two macro jobs and one bitcell job at a time. A clean clone of revision b9385ac,
+with the kit's plain cell netlists, run with `.ci/run` held to two cores of the same machine
+(`taskset -c 0,1`), took 4685 s (78 minutes) of wall time and 9,178 s of ngspice time. The run of
+0e2024d ended in SIGNOFF PASS for the bitcell and SIGNOFF OPEN for the macro, whose open rows are
+hold_dc at ss_cold, recorded as out of reach, and supply_current at tt, out of reach after three
+attempts (design notes, Moving inputs and kit cells from their layouts). The planted faults (a latch
+p device at minimum length, a read wordline driver too narrow, a descending March element run
 upwards, and an open gate contact in the layout) were each caught. The datasheet
 (`doc/datasheet.rst`) gives the timing at each corner.
 
