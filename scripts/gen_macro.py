@@ -56,7 +56,7 @@ def macro():
         lines.append(f"Xcolumn{bit} {wwl} {wwlb} {rwl} PCHB DL{bit} WEN EQE SO{bit} VDD VSS rcs_column")
         lines.append(f"Xlatch{bit} SO{bit} OLG VSS VSS VDD VDD Q{bit} sky130_fd_sc_hd__dlxtp_1")
     lines += ["", "* estimated wire at 0.2 fF/um, control and decoders at the left of the array"]
-    row = round((WORDS * PITCH_X + STUB) * WIRE_FF_PER_UM)
+    row = round((BITS * PITCH_X + STUB) * WIRE_FF_PER_UM)
     column = round((WORDS * PITCH_Y + STUB) * WIRE_FF_PER_UM)
     for net in ("PCHB", "WEN", "EQE", "OLG"):
         lines.append(f"Cwire_{net.lower()} {net} VSS {row}f $ across 16 columns of {PITCH_X} um and {STUB} um to the control")

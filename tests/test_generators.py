@@ -198,6 +198,14 @@ class Netlists(unittest.TestCase):
         for device in renamed:
             self.assertIn(device, decoder)
 
+    def test_macro_carries_wire_on_the_control_nets(self):
+        macro = gen_macro.macro()
+        for net in ("PCHB", "WEN", "EQE", "OLG"):
+            self.assertIn(f"Cwire_{net.lower()} {net} VSS 37f ", macro)
+        for net in ("EN_W", "EN_R"):
+            self.assertIn(f"Cwire_{net.lower()} {net} VSS 29f ", macro)
+        self.assertEqual(len(re.findall(r"^Cwire_(wal|ral|dl)\d+ \S+ VSS 2f ", macro, re.M)), 24)
+
     def test_committed_netlists_are_current(self):
         self.assertEqual((ROOT / "macro" / "rcs_column.spice").read_text(), gen_macro.column())
         self.assertEqual((ROOT / "macro" / "rcs_sram16x16.spice").read_text(), gen_macro.macro())
