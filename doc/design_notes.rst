@@ -1887,6 +1887,14 @@ latched address and data net, and the control carries 46 fF on its latch gate (0
 drawn pitch, the data latches under their columns and the control and decoders at the left of the
 array).
 
+The waveform of the supply run of the clean-clone ``make check`` of revision 0e2024d, rerun in plain
+ngspice with CLK, D0, WE, RE, RA0, WA0, DL0, WEN, the wordlines of words 3 and 5, Q0 and four cells
+written out, was read once. WWL3 rises in every write cycle of the first ten and RWL3 in every read
+cycle, D0, WE and WA0 are at 0 and RE and RA0 at 1 in the reads and the reverse in the writes, and Q0
+ends every read at 1 after falling to 0 when the output latch opens. In cycles 10 to 17 ST of word 4
+of column 0, word 5 of column 0 and word 7 of column 15 rises from 0 in the write of its word, and
+every cell that no cycle writes stays at 0.
+
 On revision 74f8176, which brought this bench and changed no circuit, ``signoff sim supply --corner
 tt`` printed idd_ua = 321.1 uA against the limit of 250 uA, and idd_flip_ua = 388.7 uA (620 s of
 ngspice time). The split below is from a copy of that run's deck with a zero-volt source in the VDD
