@@ -1891,9 +1891,9 @@ The waveform of the supply run of the clean-clone ``make check`` of revision 0e2
 ngspice with CLK, D0, WE, RE, RA0, WA0, DL0, WEN, the wordlines of words 3 and 5, Q0 and four cells
 written out, was read once. WWL3 rises in every write cycle of the first ten and RWL3 in every read
 cycle, D0, WE and WA0 are at 0 and RE and RA0 at 1 in the reads and the reverse in the writes, and Q0
-ends every read at 1 after falling to 0 when the output latch opens. In cycles 10 to 17 ST of word 4
-of column 0, word 5 of column 0 and word 7 of column 15 rises from 0 in the write of its word, and
-each having held 0 until then.
+ends every read at 1, after falling to 0 when the output latch opens in every read but the first. In
+cycles 10 to 17 ST of word 4 of column 0, word 5 of column 0 and word 7 of column 15 rises from 0 in
+the write of its word, having held 0 until then.
 
 On revision 74f8176, which brought this bench and changed no circuit, ``signoff sim supply --corner
 tt`` printed idd_ua = 321.1 uA against the limit of 250 uA, and idd_flip_ua = 388.7 uA (620 s of
