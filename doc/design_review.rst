@@ -279,13 +279,13 @@ Later findings
    * - Hold
      - With kit cells from their layouts and wire on the latch gate, a falling D changing 0.51 ns after CLK fall is still taken at ss_cold, past the rated 0.3 ns.
      - low
-     - t_hold rated 0.6 ns in the datasheet, model and flow.
+     - Rated 0.6 ns in datasheet, model and flow.
      - input_hold.
    * - Documents
      - The supply row named no pattern, no document named Q's load, t_qh was read as Q valid in a read of 0, and read_disturb's condition was left open.
      - low
-     - Each stated in the datasheet, model document and README.
-     - none, text only.
+     - Each stated in the datasheet, model and README.
+     - text only.
 
 Crossings
 ---------
