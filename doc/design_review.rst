@@ -277,7 +277,7 @@ Later findings
      - Out of reach after three attempts (design notes).
      - supply_current, in ``signoff/pending``.
    * - Hold
-     - With kit cells from their layouts and wire on the latch gate, a falling D changing 0.51 ns after CLK fall is still taken at ss_cold, past the rated 0.3 ns.
+     - With kit cells from their layouts and wire on the latch gate, a falling D 0.51 ns after CLK fall is still taken at ss_cold, past the rated 0.3 ns.
      - low
      - Rated 0.6 ns in datasheet, model and flow.
      - input_hold.
